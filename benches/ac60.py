@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""ac60: the 60 MHz setting at 3.6 GHz."""
+
+import sys
+
+import numpy as np
+
+from qbpf import acfigures
+from qbpf.stage import F0_TARGET_HZ, REJECT_HZ, Stage, control_range, report
+from qbpf.trim import TrimError, trim
+
+BW_TARGET_HZ = 60e6
+
+
+def main():
+    stage = Stage("ac60")
+    controls = control_range(stage.vdd)
+    try:
+        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
+    except TrimError as error:
+        report(sweeps=error.calls)
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    freq, h, zin, current = stage.sweep(result.tune, result.q)
+    figures = acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)
+    s11 = acfigures.s11_db(freq, zin)
+    report(
+        f0_ghz=figures.f0_hz / 1e9,
+        bw_mhz=figures.bw_hz / 1e6,
+        gain_db=figures.gain_db,
+        reject_db=figures.reject_db,
+        s11_db=float(np.interp(figures.f0_hz, freq, s11)),
+        isup_ma=current * 1e3,
+        tune_v=result.tune,
+        vq_v=result.q,
+        sweeps=stage.sweeps,
+    )
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

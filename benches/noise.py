@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""noise: noise figure at the 60 MHz setting, from .noise at f0."""
+
+import sys
+
+from qbpf import noise
+from qbpf.spice import read_measures
+from qbpf.stage import F0_TARGET_HZ, SOURCE_OHM, Stage, control_range, report
+from qbpf.trim import TrimError, trim
+
+BW_TARGET_HZ = 60e6
+
+# the source resistors sit at 290 K, so F is the standard one at every corner temperature
+STANDARD_KELVIN = 290.0
+STANDARD_CELSIUS = STANDARD_KELVIN - 273.15
+
+
+def main():
+    stage = Stage("noise")
+    controls = control_range(stage.vdd)
+    try:
+        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
+    except TrimError as error:
+        report(sweeps=error.calls)
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    f0 = result.figures.f0_hz
+    control = f"""op
+let isup = -i(vsup)
+print isup
+ac lin 1 {f0} {f0}
+let gain_emf = mag(v(outp,outn)/v(srcp,srcn))
+print gain_emf
+noise v(outp,outn) vinp lin 1 {f0} {f0}
+setplot noise1
+let onoise_psd = onoise_spectrum^2
+print onoise_psd"""
+    deck = stage.deck(result.tune, result.q, control, source_temp=f"temp={STANDARD_CELSIUS}")
+    log_text = stage.run(deck, "noise")
+    stage.check_supply(log_text)
+    values = read_measures(log_text, ["gain_emf", "onoise_psd"])
+    figure = noise.noise_figure_db(values["onoise_psd"], values["gain_emf"], SOURCE_OHM, STANDARD_KELVIN)
+    report(nf_db=figure, f0_ghz=f0 / 1e9, sweeps=stage.sweeps)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

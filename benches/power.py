@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""power: supply power at the 60 MHz setting, from a transient with no signal."""
+
+import sys
+
+import numpy as np
+
+from qbpf.stage import F0_TARGET_HZ, Stage, control_range, report
+from qbpf.trim import TrimError, trim
+
+BW_TARGET_HZ = 60e6
+STOP_S = 20e-9
+AVERAGE_S = 5e-9
+STEP_S = 10e-12
+
+
+def main():
+    stage = Stage("power")
+    controls = control_range(stage.vdd)
+    try:
+        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
+    except TrimError as error:
+        report(sweeps=error.calls)
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    quiet = "vinp srcp 0 0\nvinn srcn 0 0"
+    time, waves = stage.transient(result.tune, result.q, quiet, STOP_S, STEP_S, {"isupply": "-i(vsup)"})
+
+    # time average over the last 5 ns on ngspice's uneven grid
+    start = STOP_S - AVERAGE_S
+    grid = np.linspace(start, STOP_S, 5001)
+    current = float(np.mean(np.interp(grid, time, waves["isupply"])))
+    report(power_mw=stage.vdd * current * 1e3, isup_ma=current * 1e3, sweeps=stage.sweeps)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+"""The Q control alone: the bandwidth target at a fixed tune setting."""
+
+import math
+
+from qbpf.trim import BW_TOLERANCE_HZ
+
+MAX_CALLS = 30
+
+
+def _error(figures, target):
+    # off the stable branch the band is narrower than any target
+    if figures is None:
+        return math.inf
+    return figures.bw_hz - target if figures.stable else -math.inf
+
+
+def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS):
+    """Find q with the -3 dB bandwidth within tolerance of ``target``, or None when no q in range gives it.
+
+    ``measure(q)`` returns AcFigures, or raises ValueError when the band is too
+    wide for the sweep to show both crossings, which happens only at the
+    low-Q end. The bandwidth falls as q rises. We keep a bracket and take
+    regula falsi steps inside it, halving the weight of an end that stays
+    put (the Illinois rule), and bisect while an end carries no finite
+    error. Returns ``(q, figures, calls)``.
+    """
+    calls = 0
+
+    def probe(q):
+        nonlocal calls
+        calls += 1
+        try:
+            figures = measure(q)
+        except ValueError:
+            figures = None
+        return figures, _error(figures, target)
+
+    low, high = q_range
+    low_figures, low_error = probe(low)
+    if abs(low_error) <= BW_TOLERANCE_HZ:
+        return low, low_figures, calls
+    if low_error < 0.0:
+        return None, low_figures, calls
+    high_figures, high_error = probe(high)
+    if abs(high_error) <= BW_TOLERANCE_HZ:
+        return high, high_figures, calls
+    if high_error > 0.0:
+        return None, high_figures, calls
+
+    low_weight = high_weight = 1.0
+    last_side = None
+    while calls < max_calls:
+        if math.isfinite(low_error) and math.isfinite(high_error):
+            weighted_low = low_error * low_weight
+            weighted_high = high_error * high_weight
+            q = low + (high - low) * weighted_low / (weighted_low - weighted_high)
+        else:
+            q = 0.5 * (low + high)
+        figures, error = probe(q)
+        if abs(error) <= BW_TOLERANCE_HZ:
+            return q, figures, calls
+        if error > 0.0:
+            low, low_error = q, error
+            high_weight = 0.5 if last_side == "low" else 1.0
+            low_weight = 1.0
+            last_side = "low"
+        else:
+            high, high_error = q, error
+            low_weight = 0.5 if last_side == "high" else 1.0
+            high_weight = 1.0
+            last_side = "high"
+    raise RuntimeError(f"bandwidth not within tolerance after {calls} calls")

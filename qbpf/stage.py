@@ -1,0 +1,162 @@
+"""Whole-stage decks for the command benches, run through signoff's header and netlist."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from qbpf import acfigures
+from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F0_TARGET_HZ = 3.6e9
+REJECT_HZ = 3.1e9
+SOURCE_OHM = 100.0
+LOAD_FARAD = 200e-15
+CONTROL_MARGIN = 0.05
+
+# designed supply current at typical is about 10.5 mA
+SUPPLY_CURRENT_FLOOR_A = 5e-3
+
+SWEEP_POINTS = 1501
+SWEEP_START_HZ = 2.9e9
+SWEEP_STOP_HZ = 4.4e9
+
+OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def control_range(vdd):
+    """A control is settable only inside 0..VDD with 5 % of the range left at each end."""
+    return CONTROL_MARGIN * vdd, (1.0 - CONTROL_MARGIN) * vdd
+
+
+class Stage:
+    """The resonator with its package, source, control drive and mixer load, at one corner."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.workdir = Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.runs = 0
+        self.sweeps = 0
+        self._write_spiceinit()
+
+    def _write_spiceinit(self):
+        osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        for model in OSDI_MODELS:
+            path = osdi / f"{model}.osdi"
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+            lines.append(f"osdi {path}")
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, setting, q, control, vdd=None, source="ac", options="", source_temp=""):
+        """Deck text: the stage with V_tune = V(supply) - setting and vq = q, both through 10 kohm."""
+        vdd = self.vdd if vdd is None else vdd
+        if source == "ac":
+            drive = "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac 0.5 180"
+        else:
+            drive = source
+        return f"""* {self.bench} at {vdd} V
+.include {self.header}
+.include {self.netlist}
+.include {ROOT}/spice/inductor.sp
+.include {ROOT}/spice/resonator.sp
+{options}
+
+* supply through the package
+vsup supply 0 {vdd}
+rpkg supply pkg 0.5
+lpkg pkg vdd 1n
+
+* controls through 10 kohm, the tune setting held against the supply
+vtune_set supply tune_drive {setting}
+rtune tune_drive vtune 10k
+vq_set q_drive 0 {q}
+rq q_drive vq 10k
+
+* 100 ohm differential source
+{drive}
+rsrcp srcp inp {SOURCE_OHM / 2} {source_temp}
+rsrcn srcn inn {SOURCE_OHM / 2} {source_temp}
+
+xdut inp inn outp outn vtune vq vdd 0 resonator
+
+* mixer input
+cloadp outp 0 {LOAD_FARAD}
+cloadn outn 0 {LOAD_FARAD}
+
+.control
+{control}
+.endc
+.end
+"""
+
+    def run(self, deck_text, name):
+        self.runs += 1
+        return run_ngspice(deck_text, self.workdir, f"{name}_{self.runs:03d}")
+
+    def check_supply(self, log_text):
+        """Refuse an operating point whose supply current is too low to be the designed one."""
+        current = read_measures(log_text, ["isup"])["isup"]
+        if current < SUPPLY_CURRENT_FLOOR_A:
+            raise SimulationError(
+                f"supply current {current * 1e3:.3f} mA is under {SUPPLY_CURRENT_FLOOR_A * 1e3:.1f} mA: "
+                "the operating point failed"
+            )
+        return current
+
+    def sweep(self, setting, q, vdd=None, points=SWEEP_POINTS, start=SWEEP_START_HZ, stop=SWEEP_STOP_HZ):
+        """One AC sweep: frequency, gain pins to load, differential input impedance, supply current."""
+        self.sweeps += 1
+        name = f"ac{self.runs + 1:03d}"
+        control = f"""op
+let isup = -i(vsup)
+print isup
+ac lin {points} {start} {stop}
+let h = v(outp,outn)/v(inp,inn)
+let zin = v(inp,inn)/(-i(vinp))
+wrdata {name}.txt h zin"""
+        log_text = self.run(self.deck(setting, q, control, vdd=vdd), "ac")
+        current = self.check_supply(log_text)
+        freq, (h, zin) = read_wrdata(self.workdir / f"{name}.txt", ["h", "zin"])
+        return freq, h, zin, current
+
+    def transient(self, setting, q, source, stop, step, vectors, options=""):
+        """One transient from the checked operating point; returns time and the named real vectors."""
+        name = f"tran{self.runs + 1:03d}"
+        lets = "\n".join(f"let {vector} = {expression}" for vector, expression in vectors.items())
+        control = f"""op
+let isup = -i(vsup)
+print isup
+tran {step} {stop} 0 {step}
+{lets}
+wrdata {name}.txt {' '.join(vectors)}"""
+        log_text = self.run(self.deck(setting, q, control, source=source, options=options), "tran")
+        self.check_supply(log_text)
+        time, values = read_wrdata(self.workdir / f"{name}.txt", list(vectors))
+        return time, dict(zip(vectors, values))
+
+    def figures(self, setting, q, vdd=None):
+        freq, h, _, _ = self.sweep(setting, q, vdd=vdd)
+        return acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)
+
+
+def report(**figures):
+    """Print figures as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

@@ -1,0 +1,27 @@
+* Q-enhanced 3.6 GHz differential LC bandpass stage
+
+.subckt resonator inp inn outp outn vtune vq vdd vss
+
+* input network: gate inductors 10.1 nH tune the input resonance to 3.6 GHz with the coupling caps,
+* source inductors 0.15 nH set the real part to 50 ohm per side with the gate inductors' loss
+xlna inp inn lgp lgn gp gn sp sn tankp tankn ilna vdd vss lna
+xlgp lgp gp inductor l=10.1n
+xlgn lgn gn inductor l=10.1n
+xlsp sp vss inductor l=0.15n
+xlsn sn vss inductor l=0.15n
+
+* tank: 0.5 nH halves, center tap at VDD
+xltank tankp tankn vdd inductor_ct l=0.5n
+xcore tankp tankn vtune itail vdd vss tank_core
+
+* buffer into the mixer
+xfol tankp tankn outp outn ifol vdd vss follower
+
+* bias and Q control
+xbias ilna ifol iq vdd vss bias
+xqctl vq iq itail vdd vss qctl
+
+* supply decoupling, 30 pF of MIM
+xdecap vdd vss cap_cmim w=50u l=50u m=8
+
+.ends resonator
