@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each failure met while designing the stage, with its cause and the fix. The
+runs named here are exploration decks of the first cut at typical (tt, 1.2 V,
+27 C) on the schematic.
+
+Tail off, no Q enhancement
+--------------------------
+
+The first exploration netlist of ``tank_core`` mirrored the tail from a diode
+on an internal node instead of the ``itail`` port, so the tail carried
+0.1 uA and the pair gave no negative conductance. The diode now sits on
+``itail`` itself.
+
+Follower at 0.15 mA instead of 2 mA
+-----------------------------------
+
+The follower's current sinks had their gates on a net of their own instead of
+the ``ifol`` diode. Each follower ran on 154 uA and the follower lost 8.4 dB
+against the 200 fF load. With the sinks' gates on the diode the follower
+carries 2.2 mA and loses 1.9 dB.
+
+Q control stuck at half current
+-------------------------------
+
+The first ``qctl`` had 2.6 kohm degeneration in each steering branch and a
+small PMOS diode (8 um) on the vq side. With vq at 1.14 V the vq device was
+squeezed into deep triode between its source, lifted by the resistor, and the
+PMOS diode's drain, so half of ``iq`` still went to VDD and the tail stopped
+at 1.67 mA. At the low end of the tuning range 60 MHz could not be set
+(85 MHz at best). The degeneration was removed, the PMOS diode widened to
+16 um and the reference lowered from 0.9 V to 0.6 V (1.6 kohm instead of
+2.6 kohm under a wider diode). The tail now spans 0.13 to 3.3 mA.
+
+Tuning range too high
+---------------------
+
+With 200 um of varactor per half and 2 pF of MIM, f0 spanned 3.80 to 4.45 GHz
+at typical, so 3.45 GHz was out of reach at every corner. The varactor went to
+380 um x 0.5 um per half and the MIM down to 2.3 pF per half, which gives 3.20
+to 4.04 GHz at typical with 60 MHz settable at both ends.
+
+Input match off resonance
+-------------------------
+
+With 8 nH gate inductors the input looked like 99 - j95 ohm at 3.6 GHz. A
+sign slip in the exploration script, which took the source's branch current
+as flowing into the stage, made the reactance look inductive, and the first
+correction (5.9 nH) went the wrong way (89 - j191 ohm). With the sign fixed,
+10.1 nH gate inductors and 0.15 nH source inductors give 100.7 ohm and S11
+below -30 dB at the 60 MHz setting.

@@ -1,0 +1,146 @@
+"""Running ngspice and reading what it writes."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+LOG_MARKERS = ("simulation(s) aborted", "Timestep too small")
+
+# ngspice prints measures with six significant digits, so echo and print of
+# one value can disagree in the last digit.
+DUPLICATE_RELATIVE_TOLERANCE = 1e-5
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or left output we cannot trust."""
+
+
+def read_wrdata(path, names):
+    """Read a file written by ngspice's ``wrdata`` for the vectors ``names``.
+
+    ngspice writes, for every vector, the scale column followed by the value
+    column (real data) or by the real and imaginary columns (complex data).
+    The deck must leave ``wr_singlescale`` and ``wr_vecnames`` unset.
+
+    Returns ``(scale, vectors)`` where ``vectors`` is a list holding one numpy
+    array per name, in order, complex for complex data.
+    """
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
+    if not path.is_file():
+        raise SimulationError(f"{path}: wrdata file is missing")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: non-numeric token in {line.strip()!r}") from None
+        if rows and len(row) != len(rows[0]):
+            raise SimulationError(
+                f"{path}:{number}: ragged row with {len(row)} columns, expected {len(rows[0])}"
+            )
+        rows.append(row)
+    if not rows:
+        raise SimulationError(f"{path}: wrdata file is empty")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        bad_row = int(np.argmax(~np.all(np.isfinite(data), axis=1)))
+        raise SimulationError(f"{path}: NaN or infinity in data row {bad_row + 1}")
+
+    width, remainder = divmod(data.shape[1], len(names))
+    if remainder or width not in (2, 3):
+        raise SimulationError(
+            f"{path}: {data.shape[1]} columns do not fit {len(names)} vectors {names}"
+        )
+
+    scale = data[:, 0]
+    vectors = []
+    for index, name in enumerate(names):
+        block = data[:, index * width:(index + 1) * width]
+        if not np.array_equal(block[:, 0], scale):
+            raise SimulationError(f"{path}: scale column of {name} differs from the first vector's")
+        if width == 3:
+            vectors.append(block[:, 1] + 1j * block[:, 2])
+        else:
+            vectors.append(block[:, 1].copy())
+    return scale, vectors
+
+
+def check_log(log_text, source="ngspice log"):
+    """Raise SimulationError when the log reports an error or an aborted run."""
+    for number, line in enumerate(log_text.splitlines(), start=1):
+        if line.lstrip().startswith("Error") or any(marker in line for marker in LOG_MARKERS):
+            raise SimulationError(f"{source}:{number}: {line.strip()}")
+
+
+def run_ngspice(deck_text, workdir, name, env=None):
+    """Write ``name.sp`` in ``workdir``, run ``ngspice -b`` on it and return the log text.
+
+    stdout and stderr go together to ``name.log``. ``env`` is passed to the
+    process unchanged (None inherits ours). Decks should hold their own
+    ``set num_threads=1`` so that runs stay single-threaded.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck_text)
+
+    with open(log_path, "w") as log_file:
+        completed = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=workdir,
+            env=env,
+            stdin=subprocess.DEVNULL,
+            stdout=log_file,
+            stderr=subprocess.STDOUT,
+        )
+    log_text = log_path.read_text()
+
+    if completed.returncode != 0:
+        raise SimulationError(f"{log_path}: ngspice exited with code {completed.returncode}")
+    check_log(log_text, str(log_path))
+    return log_text
+
+
+def read_measures(log_text, names):
+    """Collect ``name = value`` lines from an ngspice log into a dict of floats.
+
+    This is the form ngspice prints for ``.meas`` results and for ``echo`` or
+    ``print`` of a scalar. Text after the value (such as ``at= ...``) is
+    ignored. A name that is missing, reads ``failed`` or another non-number,
+    or is printed twice with different values raises SimulationError.
+    """
+    values = {}
+    for name in names:
+        pattern = re.compile(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)", re.IGNORECASE | re.MULTILINE)
+        found = pattern.findall(log_text)
+        if not found:
+            raise SimulationError(f"measure {name} is missing from the log")
+
+        numbers = []
+        for token in found:
+            try:
+                number = float(token)
+            except ValueError:
+                raise SimulationError(f"measure {name} is not a number: {token!r}") from None
+            if not math.isfinite(number):
+                raise SimulationError(f"measure {name} is not finite: {token!r}")
+            numbers.append(number)
+
+        first = numbers[0]
+        for number in numbers[1:]:
+            if not math.isclose(number, first, rel_tol=DUPLICATE_RELATIVE_TOLERANCE, abs_tol=0.0):
+                raise SimulationError(f"measure {name} is printed with different values {found}")
+        values[name] = first
+    return values

@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from qbpf.acfigures import ac_figures
+from qbpf.bandwidth import MAX_CALLS, set_bandwidth
+from qbpf.trim import BW_TOLERANCE_HZ
+
+FREQ = np.arange(3.0e9, 4.2e9, 0.5e6)
+Q_RANGE = (0.06, 1.14)
+
+
+class Tank:
+    """Second-order section whose damping falls linearly with q and turns negative past q_crit."""
+
+    def __init__(self, q_crit=0.8, bw_per_volt=500e6, f0=3.6e9):
+        self.q_crit = q_crit
+        self.bw_per_volt = bw_per_volt
+        self.f0 = f0
+        self.calls = 0
+
+    def damping(self, q):
+        return self.bw_per_volt * (self.q_crit - q)
+
+    def __call__(self, q):
+        self.calls += 1
+        s = 2j * np.pi * FREQ
+        w0 = 2 * np.pi * self.f0
+        damping = 2 * np.pi * self.damping(q)
+        return ac_figures(FREQ, 5.0 * damping * s / (s**2 + damping * s + w0**2))
+
+
+@pytest.mark.parametrize("target", [30e6, 60e6, 150e6])
+def test_reaches_target_on_stable_branch(target):
+    tank = Tank()
+    q, figures, calls = set_bandwidth(tank, target, Q_RANGE)
+    print(f"bandwidth set in {calls} calls")
+    assert calls == tank.calls <= MAX_CALLS
+    assert figures.stable
+    assert abs(figures.bw_hz - target) <= BW_TOLERANCE_HZ
+    assert tank.damping(q) == pytest.approx(target, abs=BW_TOLERANCE_HZ + 0.05e6)
+
+
+def test_refuses_the_mirrored_branch():
+    # past q_crit the mirrored poles show 60 MHz too; the answer must lie below q_crit
+    tank = Tank(q_crit=0.5)
+    q, figures, _ = set_bandwidth(tank, 60e6, Q_RANGE)
+    assert q < tank.q_crit
+    assert figures.stable
+
+
+def test_unreachable_when_band_stays_wide():
+    tank = Tank(q_crit=2.0)
+    q, figures, calls = set_bandwidth(tank, 60e6, Q_RANGE)
+    assert q is None
+    assert figures.bw_hz > 60e6
+    assert calls == 2
+
+
+def test_unreachable_when_band_starts_narrow():
+    tank = Tank(q_crit=0.1, bw_per_volt=100e6)
+    q, _, calls = set_bandwidth(tank, 60e6, Q_RANGE)
+    assert q is None
+    assert calls == 1
+
+
+def test_sweep_too_narrow_counts_as_wide_band():
+    tank = Tank()
+
+    def measure(q):
+        if q < 0.3:
+            raise ValueError("lower -3 dB crossing lies below the grid")
+        return tank(q)
+
+    q, figures, _ = set_bandwidth(measure, 60e6, Q_RANGE)
+    assert abs(figures.bw_hz - 60e6) <= BW_TOLERANCE_HZ
+    assert 0.3 <= q < tank.q_crit

@@ -1,0 +1,49 @@
+import pytest
+
+from qbpf.spice import SimulationError
+from qbpf.stage import Stage, control_range
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    return tmp_path
+
+
+def test_control_range_keeps_margins():
+    assert control_range(1.2) == pytest.approx((0.06, 1.14))
+    assert control_range(1.08) == pytest.approx((0.054, 1.026))
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_missing_environment_fails(corner, monkeypatch, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(SimulationError, match=name):
+        Stage("ac60")
+
+
+def test_deck_holds_tune_against_supply(corner):
+    deck = Stage("ac60").deck(0.3, 0.6, "op")
+    assert "vtune_set supply tune_drive 0.3" in deck
+    assert "vq_set q_drive 0 0.6" in deck
+    assert "vsup supply 0 1.08" in deck
+    assert "rtune tune_drive vtune 10k" in deck
+
+
+@pytest.mark.parametrize("log, fails", [
+    ("isup = 1.0e-02\n", False),
+    ("isup = 4.9e-03\n", True),
+    ("isup = -1.0e-02\n", True),
+    ("no current here\n", True),
+    ("isup = failed\n", True),
+])
+def test_supply_check(corner, log, fails):
+    stage = Stage("ac60")
+    if fails:
+        with pytest.raises(SimulationError):
+            stage.check_supply(log)
+    else:
+        assert stage.check_supply(log) == pytest.approx(1.0e-2)
