@@ -10,7 +10,7 @@ CELLS := lna tank_core follower bias qctl
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 DEPS := build/.deps
 
-.PHONY: all deps netlists test main signoff blocks clean
+.PHONY: all deps netlists test main signoff blocks plots clean
 
 all: netlists
 
@@ -47,8 +47,19 @@ blocks: netlists
 	  sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/netlists/$$cell.spice > build/blocks/$$cell.spice; \
 	done
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	cd build/blocks && ngspice -b ../../benches/junctions.sp > junctions.log 2>&1
+	grep -E '_m2? = ' build/blocks/junctions.log
 	cd build/blocks && ngspice -b ../../benches/varactor_cv.sp > varactor_cv.log 2>&1
 	grep -E '^(setting|cv_shift_pct)' build/blocks/varactor_cv.log
+
+# datasheet plots, from the schematic at typical; the PNGs in doc/ are made by this target
+plots: $(DEPS) netlists
+	signoff sim signoff/resonator.toml ac60 --corner tt
+	signoff sim signoff/resonator.toml ring30 --corner tt
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py response build/signoff/resonator.sim.ac60/spec/ac60/tt doc/response_60mhz.png \
+	  --note "schematic, tt 1.2 V 27 C: make plots (signoff sim ac60, last sweep)"
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py ringing build/signoff/resonator.sim.ring30/spec/ring30/tt doc/ringing_30mhz.png \
+	  --note "schematic, tt 1.2 V 27 C: make plots (signoff sim ring30)"
 
 clean:
 	rm -rf build

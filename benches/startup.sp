@@ -33,11 +33,11 @@ xq_hold q_hold_diode q_hold_diode 0 0 sg13_lv_nmos w=5u l=1u ng=2
 .tran 10n 120u 0 20n
 
 .save i(vq_fast) i(vq_slow) i(vq_hold)
-.save @n.xfast.xmnstart.nsg13_lv_nmos[ids] @n.xfast.xmnhold.nsg13_lv_nmos[ids]
+.save @n.xfast.xmnstart.nsg13_lv_nmos[ids]
 .save @n.xfast.xmppull.nsg13_lv_pmos[ids] @n.xfast.xmndiode.nsg13_lv_nmos[ids]
-.save @n.xslow.xmnstart.nsg13_lv_nmos[ids] @n.xslow.xmnhold.nsg13_lv_nmos[ids]
+.save @n.xslow.xmnstart.nsg13_lv_nmos[ids]
 .save @n.xslow.xmppull.nsg13_lv_pmos[ids] @n.xslow.xmndiode.nsg13_lv_nmos[ids]
-.save @n.xhold.xmnstart.nsg13_lv_nmos[ids] @n.xhold.xmnhold.nsg13_lv_nmos[ids]
+.save @n.xhold.xmnstart.nsg13_lv_nmos[ids]
 .save @n.xhold.xmppull.nsg13_lv_pmos[ids] @n.xhold.xmndiode.nsg13_lv_nmos[ids]
 
 .control
@@ -70,10 +70,10 @@ end
 
 * start-up current against one loop branch
 * Every start-up device counts here, the sense inverter's pull-up too,
-* although only MNSTART and MNHOLD touch the loop.
-let startup_fast = abs(@n.xfast.xmnstart.nsg13_lv_nmos[ids]) + abs(@n.xfast.xmnhold.nsg13_lv_nmos[ids]) + abs(@n.xfast.xmppull.nsg13_lv_pmos[ids])
-let startup_slow = abs(@n.xslow.xmnstart.nsg13_lv_nmos[ids]) + abs(@n.xslow.xmnhold.nsg13_lv_nmos[ids]) + abs(@n.xslow.xmppull.nsg13_lv_pmos[ids])
-let startup_hold = abs(@n.xhold.xmnstart.nsg13_lv_nmos[ids]) + abs(@n.xhold.xmnhold.nsg13_lv_nmos[ids]) + abs(@n.xhold.xmppull.nsg13_lv_pmos[ids])
+* although only MNSTART touches the loop.
+let startup_fast = abs(@n.xfast.xmnstart.nsg13_lv_nmos[ids]) + abs(@n.xfast.xmppull.nsg13_lv_pmos[ids])
+let startup_slow = abs(@n.xslow.xmnstart.nsg13_lv_nmos[ids]) + abs(@n.xslow.xmppull.nsg13_lv_pmos[ids])
+let startup_hold = abs(@n.xhold.xmnstart.nsg13_lv_nmos[ids]) + abs(@n.xhold.xmppull.nsg13_lv_pmos[ids])
 let loop_fast = @n.xfast.xmndiode.nsg13_lv_nmos[ids]
 let loop_slow = @n.xslow.xmndiode.nsg13_lv_nmos[ids]
 let loop_hold = @n.xhold.xmndiode.nsg13_lv_nmos[ids]

@@ -4,6 +4,7 @@
 import sys
 
 from qbpf.stage import F0_TARGET_HZ, Stage, control_range, report
+from qbpf.supply import supply_spread
 from qbpf.trim import TrimError, trim
 
 BW_TARGET_HZ = 60e6
@@ -14,7 +15,10 @@ SUPPLIES_V = (1.08, 1.14, 1.2, 1.26, 1.32)
 def main():
     stage = Stage("supply")
     controls = control_range(NOMINAL_V)
-    measure = lambda setting, q: stage.figures(setting, q, vdd=NOMINAL_V)
+
+    def measure(setting, q):
+        return stage.figures(setting, q, vdd=NOMINAL_V)
+
     try:
         result = trim(measure, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
     except TrimError as error:
@@ -23,20 +27,17 @@ def main():
         return 1
 
     # V_tune stays referred to the supply and vq to ground, as the deck drives them
-    bandwidths, shifts = [], []
+    points = []
     for vdd in SUPPLIES_V:
         figures = stage.figures(result.tune, result.q, vdd=vdd)
-        if not figures.stable:
-            print(f"off the stable branch at {vdd} V", file=sys.stderr)
-            return 1
         print(f"at {vdd:.2f} V: f0 {figures.f0_hz / 1e9:.5f} GHz, bandwidth {figures.bw_hz / 1e6:.2f} MHz")
-        bandwidths.append(figures.bw_hz)
-        shifts.append(abs(figures.f0_hz - F0_TARGET_HZ))
+        points.append((vdd, figures))
 
+    spread = supply_spread(points, F0_TARGET_HZ)
     report(
-        bw_min_mhz=min(bandwidths) / 1e6,
-        bw_max_mhz=max(bandwidths) / 1e6,
-        f0_shift_mhz=max(shifts) / 1e6,
+        bw_min_mhz=spread.bw_min_hz / 1e6,
+        bw_max_mhz=spread.bw_max_hz / 1e6,
+        f0_shift_mhz=spread.f0_shift_hz / 1e6,
         sweeps=stage.sweeps,
     )
     return 0

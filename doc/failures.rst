@@ -50,3 +50,26 @@ as flowing into the stage, made the reactance look inductive, and the first
 correction (5.9 nH) went the wrong way (89 - j191 ohm). With the sign fixed,
 10.1 nH gate inductors and 0.15 nH source inductors give 100.7 ohm and S11
 below -30 dB at the 60 MHz setting.
+
+Bias current moved with the supply
+----------------------------------
+
+The first constant-gm loop had no cascode on its wide NMOS. This kit's NMOS
+shows about 20 mV/V of drain-induced threshold shift even at L = 8 um, so the
+outputs moved about 3.2 % each way over 1.08 to 1.32 V, which the Q
+enhancement turns into about 16 % of bandwidth. A cascode (MNCASC) on the wide
+device, with its gate about 0.3 V above the diode through a second rppd,
+holds the outputs within -0.9 % and +0.7 % at typical. Each branch still
+holds one diode and every loop device stays in saturation at slow_cold.
+
+Hold-off device removed from the start-up
+-----------------------------------------
+
+With the start-up injector disconnected, the loop still starts from leakage
+during the 100 us ramp at tt and fast_hot. A weak hold-off device on the
+diode node was tried so that the loop would stay off without the injector.
+It fights the injector while the loop starts and serves only to make a broken
+start-up visible, so it was taken out again. The planted fault (injector left
+unconnected) now fails startup_slow at slow_cold (ratio 1.2e-6), where leakage
+is too small to start the loop, and the healthy cell starts within 1.51 us at
+every CI corner.

@@ -170,21 +170,6 @@ C {lab_pin.sym} 1520 -150 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -150 0 0 {name=l44 sig_type=std_logic lab=start}
 T {Start-up injector from pbias into nbias
 Off once the loop runs, Vgs near -0.3 V} 1610 -190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MNHOLD
-l=4u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 70 0 1 {name=l45 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1520 130 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 100 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 100 0 0 {name=l48 sig_type=std_logic lab=start}
-T {Holds nbias low until MNSTART fires, so the
-loop does not creep up on leakage during a
-slow ramp, which would hide a broken start-up} 1610 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=RSET
 w=1e-6
 l=18.7e-6
