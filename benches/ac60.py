@@ -6,21 +6,14 @@ import sys
 import numpy as np
 
 from qbpf import acfigures
-from qbpf.stage import F0_TARGET_HZ, REJECT_HZ, Stage, control_range, report
-from qbpf.trim import TrimError, trim
+from qbpf.stage import REJECT_HZ, Stage, report
 
 BW_TARGET_HZ = 60e6
 
 
 def main():
     stage = Stage("ac60")
-    controls = control_range(stage.vdd)
-    try:
-        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
-    except TrimError as error:
-        report(sweeps=error.calls)
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+    result = stage.trim(BW_TARGET_HZ)
 
     freq, h, zin, current = stage.sweep(result.tune, result.q)
     figures = acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)

@@ -5,8 +5,7 @@ import math
 import sys
 
 from qbpf import spectrum
-from qbpf.stage import F0_TARGET_HZ, REJECT_HZ, SOURCE_OHM, Stage, control_range, report
-from qbpf.trim import TrimError, trim
+from qbpf.stage import F0_TARGET_HZ, REJECT_HZ, SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
 TONE_DBM = -40.0
@@ -17,13 +16,7 @@ STEP_S = 2e-12
 
 def main():
     stage = Stage("function")
-    controls = control_range(stage.vdd)
-    try:
-        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
-    except TrimError as error:
-        report(sweeps=error.calls)
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+    result = stage.trim(BW_TARGET_HZ)
 
     # available power of each tone into the 100 ohm differential source, split over the two sides
     emf = math.sqrt(8.0 * SOURCE_OHM * 10 ** (TONE_DBM / 10.0) * 1e-3)

@@ -5,8 +5,7 @@ import sys
 
 from qbpf import noise
 from qbpf.spice import read_measures
-from qbpf.stage import F0_TARGET_HZ, SOURCE_OHM, Stage, control_range, report
-from qbpf.trim import TrimError, trim
+from qbpf.stage import SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
 
@@ -17,13 +16,7 @@ STANDARD_CELSIUS = STANDARD_KELVIN - 273.15
 
 def main():
     stage = Stage("noise")
-    controls = control_range(stage.vdd)
-    try:
-        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
-    except TrimError as error:
-        report(sweeps=error.calls)
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+    result = stage.trim(BW_TARGET_HZ)
 
     f0 = result.figures.f0_hz
     control = f"""op

@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from qbpf.stage import F0_TARGET_HZ, Stage, control_range, report
-from qbpf.trim import TrimError, trim
+from qbpf.stage import Stage, report
 
 BW_TARGET_HZ = 60e6
 STOP_S = 20e-9
@@ -16,13 +15,7 @@ STEP_S = 10e-12
 
 def main():
     stage = Stage("power")
-    controls = control_range(stage.vdd)
-    try:
-        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
-    except TrimError as error:
-        report(sweeps=error.calls)
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+    result = stage.trim(BW_TARGET_HZ)
 
     quiet = "vinp srcp 0 0\nvinn srcn 0 0"
     time, waves = stage.transient(result.tune, result.q, quiet, STOP_S, STEP_S, {"isupply": "-i(vsup)"})

@@ -4,8 +4,7 @@
 import sys
 
 from qbpf import envelope
-from qbpf.stage import F0_TARGET_HZ, Stage, control_range, report
-from qbpf.trim import TrimError, trim
+from qbpf.stage import Stage, report
 
 BW_TARGET_HZ = 30e6
 STEP_V = 20e-3
@@ -22,13 +21,7 @@ TIGHT = ".option reltol=1e-5 vntol=1e-9 abstol=1e-14"
 
 def main():
     stage = Stage("ring30")
-    controls = control_range(stage.vdd)
-    try:
-        result = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
-    except TrimError as error:
-        report(sweeps=error.calls)
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+    result = stage.trim(BW_TARGET_HZ)
 
     half = STEP_V / 2.0
     edge = STEP_AT_S + EDGE_S

@@ -3,9 +3,8 @@
 
 import sys
 
-from qbpf.stage import F0_TARGET_HZ, Stage, control_range, report
+from qbpf.stage import F0_TARGET_HZ, Stage, report
 from qbpf.supply import supply_spread
-from qbpf.trim import TrimError, trim
 
 BW_TARGET_HZ = 60e6
 NOMINAL_V = 1.2
@@ -14,17 +13,7 @@ SUPPLIES_V = (1.08, 1.14, 1.2, 1.26, 1.32)
 
 def main():
     stage = Stage("supply")
-    controls = control_range(NOMINAL_V)
-
-    def measure(setting, q):
-        return stage.figures(setting, q, vdd=NOMINAL_V)
-
-    try:
-        result = trim(measure, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
-    except TrimError as error:
-        report(sweeps=error.calls)
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+    result = stage.trim(BW_TARGET_HZ, vdd=NOMINAL_V)
 
     # V_tune stays referred to the supply and vq to ground, as the deck drives them
     points = []

@@ -4,8 +4,7 @@
 import sys
 
 from qbpf.bandwidth import set_bandwidth
-from qbpf.stage import F0_TARGET_HZ, Stage, control_range, report
-from qbpf.trim import TrimError, trim
+from qbpf.stage import Stage, control_range, report
 
 BW_TARGET_HZ = 60e6
 BISECTIONS = 6
@@ -20,12 +19,7 @@ def main():
         return figures if q is not None else None
 
     # the 60 MHz setting at 3.6 GHz is the inner anchor of both searches
-    try:
-        centre = trim(stage.figures, F0_TARGET_HZ, BW_TARGET_HZ, controls, controls)
-    except TrimError as error:
-        report(sweeps=error.calls)
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
+    centre = stage.trim(BW_TARGET_HZ)
 
     ends = {}
     for name, end in (("high", controls[0]), ("low", controls[1])):

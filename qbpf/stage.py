@@ -4,10 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from qbpf import acfigures
 from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice
+from qbpf.trim import TrimError, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -153,6 +152,22 @@ wrdata {name}.txt {' '.join(vectors)}"""
     def figures(self, setting, q, vdd=None):
         freq, h, _, _ = self.sweep(setting, q, vdd=vdd)
         return acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)
+
+    def trim(self, bw_target_hz, vdd=None):
+        """Both controls set for 3.6 GHz and the bandwidth target at ``vdd``.
+
+        A failed trim prints its sweep count and ends the bench with a non-zero
+        exit, so that no figure of it is judged.
+        """
+        vdd = self.vdd if vdd is None else vdd
+        controls = control_range(vdd)
+        try:
+            return trim(lambda setting, q: self.figures(setting, q, vdd=vdd),
+                        F0_TARGET_HZ, bw_target_hz, controls, controls)
+        except TrimError as error:
+            report(sweeps=error.calls)
+            print(f"trim failed: {error}", file=sys.stderr)
+            raise SystemExit(1) from None
 
 
 def report(**figures):

@@ -47,3 +47,14 @@ def test_supply_check(corner, log, fails):
             stage.check_supply(log)
     else:
         assert stage.check_supply(log) == pytest.approx(1.0e-2)
+
+
+def test_failed_trim_ends_the_bench(corner, monkeypatch, capsys):
+    def no_peak(self, setting, q, vdd=None):
+        raise ValueError("|H| peaks at the edge of the grid")
+
+    monkeypatch.setattr(Stage, "figures", no_peak)
+    with pytest.raises(SystemExit) as stop:
+        Stage("ac60").trim(60e6)
+    assert stop.value.code == 1
+    assert "sweeps = " in capsys.readouterr().out
