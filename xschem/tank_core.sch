@@ -28,7 +28,7 @@ N 620 -160 640 -160 {lab=tankp}
 C {lab_pin.sym} 640 -160 0 1 {name=l7 sig_type=std_logic lab=tankp}
 N 580 -160 500 -160 {lab=vss}
 C {lab_pin.sym} 500 -160 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {48u/0.13u: 8 mS at 0.65 mA, gm/Id near 11} 240 -60 0 0 0.3 0.3 {}
+T {48u/0.13u: 7.7 mS at 0.70 mA, gm/Id near 11} 240 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=MD l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 130 120 110 {lab=itail}
 C {lab_pin.sym} 120 110 0 1 {name=l9 sig_type=std_logic lab=itail}
