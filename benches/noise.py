@@ -5,7 +5,7 @@ import sys
 
 from qbpf import noise
 from qbpf.spice import read_measures
-from qbpf.stage import SOURCE_OHM, Stage, report
+from qbpf.stage import OPERATING_POINT, SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
 
@@ -19,9 +19,7 @@ def main():
     result = stage.trim(BW_TARGET_HZ)
 
     f0 = result.figures.f0_hz
-    control = f"""op
-let isup = -i(vsup)
-print isup
+    control = f"""{OPERATING_POINT}
 ac lin 1 {f0} {f0}
 let gain_emf = mag(v(outp,outn)/v(srcp,srcn))
 print gain_emf
@@ -31,7 +29,7 @@ let onoise_psd = onoise_spectrum^2
 print onoise_psd"""
     deck = stage.deck(result.tune, result.q, control, source_temp=f"temp={STANDARD_CELSIUS}")
     log_text = stage.run(deck, "noise")
-    stage.check_supply(log_text)
+    stage.check_operating_point(log_text)
     values = read_measures(log_text, ["gain_emf", "onoise_psd"])
     figure = noise.noise_figure_db(values["onoise_psd"], values["gain_emf"], SOURCE_OHM, STANDARD_KELVIN)
     report(nf_db=figure, f0_ghz=f0 / 1e9, sweeps=stage.sweeps)

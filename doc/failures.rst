@@ -73,3 +73,16 @@ start-up visible, so it was taken out again. The planted fault (injector left
 unconnected) now fails startup_slow at slow_cold (ratio 1.2e-6), where leakage
 is too small to start the loop, and the healthy cell starts within 1.51 us at
 every CI corner.
+
+False operating point in the two-tone transient
+-----------------------------------------------
+
+At slow_cold the function bench read -11.5 dB of gain at 3.6 GHz and +1.2 dB at
+3.1 GHz, while every AC sweep of the same setting was right. The transient's
+DC solution had ``vtune`` at -7.8 V with 0.85 mA through its 10 kohm drive, a
+state no device on that node can carry. The transient then relaxed it through
+the 10 kohm and the varactors, so the tank sat near 3.1 GHz for the whole
+window. The supply-current check passed because the false current added to
+it. The benches now start both control nodes from their driven values with a
+nodeset, and the operating-point check also refuses more than 1 uA into the
+control pins.

@@ -19,6 +19,15 @@ CONTROL_MARGIN = 0.05
 # designed supply current at typical is about 10.5 mA
 SUPPLY_CURRENT_FLOOR_A = 5e-3
 
+# the control pins drive gates and a well, so any DC current through their 10 kohm is a false solution
+CONTROL_CURRENT_LIMIT_A = 1e-6
+
+OPERATING_POINT = """op
+let isup = -i(vsup)
+let icontrol = abs(i(vtune_set)) + abs(i(vq_set))
+print isup
+print icontrol"""
+
 SWEEP_POINTS = 1501
 SWEEP_START_HZ = 2.9e9
 SWEEP_STOP_HZ = 4.4e9
@@ -76,6 +85,10 @@ class Stage:
 .include {ROOT}/spice/resonator.sp
 {options}
 
+* The DC solver can land on a false solution with vtune far below ground (seen at slow_cold in a
+* transient deck), so both control nodes start from their driven values.
+.nodeset v(vtune)={vdd - setting:.6g} v(vq)={q}
+
 * supply through the package
 vsup supply 0 {vdd}
 rpkg supply pkg 0.5
@@ -108,13 +121,21 @@ cloadn outn 0 {LOAD_FARAD}
         self.runs += 1
         return run_ngspice(deck_text, self.workdir, f"{name}_{self.runs:03d}")
 
-    def check_supply(self, log_text):
-        """Refuse an operating point whose supply current is too low to be the designed one."""
-        current = read_measures(log_text, ["isup"])["isup"]
+    def check_operating_point(self, log_text):
+        """Refuse an operating point with too little supply current or with current into a control pin.
+
+        Returns the supply current.
+        """
+        values = read_measures(log_text, ["isup", "icontrol"])
+        current = values["isup"]
         if current < SUPPLY_CURRENT_FLOOR_A:
             raise SimulationError(
                 f"supply current {current * 1e3:.3f} mA is under {SUPPLY_CURRENT_FLOOR_A * 1e3:.1f} mA: "
                 "the operating point failed"
+            )
+        if values["icontrol"] > CONTROL_CURRENT_LIMIT_A:
+            raise SimulationError(
+                f"{values['icontrol'] * 1e6:.3f} uA flow into the control pins: the operating point is false"
             )
         return current
 
@@ -122,15 +143,13 @@ cloadn outn 0 {LOAD_FARAD}
         """One AC sweep: frequency, gain pins to load, differential input impedance, supply current."""
         self.sweeps += 1
         name = f"ac{self.runs + 1:03d}"
-        control = f"""op
-let isup = -i(vsup)
-print isup
+        control = f"""{OPERATING_POINT}
 ac lin {points} {start} {stop}
 let h = v(outp,outn)/v(inp,inn)
 let zin = v(inp,inn)/(-i(vinp))
 wrdata {name}.txt h zin"""
         log_text = self.run(self.deck(setting, q, control, vdd=vdd), "ac")
-        current = self.check_supply(log_text)
+        current = self.check_operating_point(log_text)
         freq, (h, zin) = read_wrdata(self.workdir / f"{name}.txt", ["h", "zin"])
         return freq, h, zin, current
 
@@ -138,14 +157,12 @@ wrdata {name}.txt h zin"""
         """One transient from the checked operating point; returns time and the named real vectors."""
         name = f"tran{self.runs + 1:03d}"
         lets = "\n".join(f"let {vector} = {expression}" for vector, expression in vectors.items())
-        control = f"""op
-let isup = -i(vsup)
-print isup
+        control = f"""{OPERATING_POINT}
 tran {step} {stop} 0 {step}
 {lets}
 wrdata {name}.txt {' '.join(vectors)}"""
         log_text = self.run(self.deck(setting, q, control, source=source, options=options), "tran")
-        self.check_supply(log_text)
+        self.check_operating_point(log_text)
         time, values = read_wrdata(self.workdir / f"{name}.txt", list(vectors))
         return time, dict(zip(vectors, values))
 

@@ -31,22 +31,25 @@ def test_deck_holds_tune_against_supply(corner):
     assert "vq_set q_drive 0 0.6" in deck
     assert "vsup supply 0 1.08" in deck
     assert "rtune tune_drive vtune 10k" in deck
+    assert ".nodeset v(vtune)=0.78 v(vq)=0.6" in deck
 
 
 @pytest.mark.parametrize("log, fails", [
-    ("isup = 1.0e-02\n", False),
-    ("isup = 4.9e-03\n", True),
-    ("isup = -1.0e-02\n", True),
+    ("isup = 1.0e-02\nicontrol = 3.0e-11\n", False),
+    ("isup = 4.9e-03\nicontrol = 3.0e-11\n", True),
+    ("isup = -1.0e-02\nicontrol = 3.0e-11\n", True),
+    ("isup = 1.0e-02\nicontrol = 8.5e-04\n", True),
+    ("isup = 1.0e-02\n", True),
     ("no current here\n", True),
-    ("isup = failed\n", True),
+    ("isup = failed\nicontrol = 3.0e-11\n", True),
 ])
-def test_supply_check(corner, log, fails):
+def test_operating_point_check(corner, log, fails):
     stage = Stage("ac60")
     if fails:
         with pytest.raises(SimulationError):
-            stage.check_supply(log)
+            stage.check_operating_point(log)
     else:
-        assert stage.check_supply(log) == pytest.approx(1.0e-2)
+        assert stage.check_operating_point(log) == pytest.approx(1.0e-2)
 
 
 def test_failed_trim_ends_the_bench(corner, monkeypatch, capsys):
