@@ -84,5 +84,6 @@ state no device on that node can carry. The transient then relaxed it through
 the 10 kohm and the varactors, so the tank sat near 3.1 GHz for the whole
 window. The supply-current check passed because the false current added to
 it. The benches now start both control nodes from their driven values with a
-nodeset, and the operating-point check also refuses more than 1 uA into the
-control pins.
+nodeset, and the operating-point check also refuses more than 10 uA into the
+control pins (their junction leakage reaches 1.2 uA at fast_hot with V_tune at
+the top of its range).

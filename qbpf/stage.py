@@ -19,8 +19,9 @@ CONTROL_MARGIN = 0.05
 # designed supply current at typical is about 10.5 mA
 SUPPLY_CURRENT_FLOOR_A = 5e-3
 
-# the control pins drive gates and a well, so any DC current through their 10 kohm is a false solution
-CONTROL_CURRENT_LIMIT_A = 1e-6
+# The control pins drive gates and a well. Their leakage reaches about 1.2 uA at fast_hot with
+# V_tune at the top of its range, while a false DC solution draws hundreds of microamps.
+CONTROL_CURRENT_LIMIT_A = 10e-6
 
 OPERATING_POINT = """op
 let isup = -i(vsup)

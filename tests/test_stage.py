@@ -38,6 +38,7 @@ def test_deck_holds_tune_against_supply(corner):
     ("isup = 1.0e-02\nicontrol = 3.0e-11\n", False),
     ("isup = 4.9e-03\nicontrol = 3.0e-11\n", True),
     ("isup = -1.0e-02\nicontrol = 3.0e-11\n", True),
+    ("isup = 1.0e-02\nicontrol = 1.2e-06\n", False),
     ("isup = 1.0e-02\nicontrol = 8.5e-04\n", True),
     ("isup = 1.0e-02\n", True),
     ("no current here\n", True),
