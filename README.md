@@ -14,7 +14,7 @@ Every block is transistors in this first cut, drawn as xschem schematics. The co
 
 ## Results
 
-All figures below come from the schematic (xschem netlists of the five leaf cells, with estimated wire loads), made by `signoff run signoff/resonator.toml` on 2026-12-20. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with 8 fixed-seed mismatch samples at tt. Each row holds at every corner unless it says otherwise. The whole run took 73 s of wall time (7.8 CPU minutes) on 8 cores.
+All figures below come from the schematic (xschem netlists of the five leaf cells, with estimated wire loads), made by `signoff run signoff/resonator.toml` on 2026-12-20. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with 8 fixed-seed mismatch samples at tt. Each row holds at every corner unless it says otherwise. The whole run took 58 s of wall time (5.4 CPU minutes) on 8 cores, and CI (`.ci/run` in a fresh clone) about one minute.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -31,11 +31,11 @@ All figures below come from the schematic (xschem netlists of the five leaf cell
 | Power at the 60 MHz setting (tt only) | at most 20 mW | 12.11 mW | | met |
 | Tone gain at 3.6 GHz, transient, -40 dBm | at least 8 dB | 17.33 dB | 14.16 dB (slow_cold) | met |
 | 3.6 GHz tone over 3.1 GHz tone, transient | at least 22 dB | 28.17 dB | 27.57 dB (slow_cold) | met |
-| Gain in every mismatch sample | at least 8 dB | 17.24 to 17.79 dB | | met |
-| Rejection in every mismatch sample | at least 22 dB | 28.28 to 28.50 dB | | met |
+| Gain in every mismatch sample | at least 8 dB | 17.23 to 17.86 dB | | met |
+| Rejection in every mismatch sample | at least 22 dB | 28.27 to 28.48 dB | | met |
 | Bias start-up, 1 us and 100 us supply ramps | 0.95 to 1.05 of forced-on | 1.00 | 1.00 | met |
-| Bias start-up time after the 1 us ramp | at most 3 us | 1.39 us | 1.45 us (slow_cold) | met |
-| Start-up branch current over loop current | at most 0.02 | 0.0019 | 0.0028 (fast_hot) | met |
+| Bias start-up time after the 1 us ramp | at most 3 us | 1.39 us | 1.51 us (slow_cold) | met |
+| Start-up branch current over loop current | at most 0.02 | 0.0019 | 0.0027 (fast_hot) | met |
 | Noise figure at the 60 MHz setting (stretch) | at most 12 dB | 10.71 dB | 11.91 dB (slow_cold) | met |
 | IIP3 on the model (stretch, tt) | at least -25 dBm | | | no model yet |
 | Model peak gain against transistors | at most 1 dB | | | no model yet, pending |
