@@ -30,7 +30,8 @@ each finding, what in this project covers it now.
        4.5 pF the low end reaches only about 3.46 GHz at ss with bcs caps.
      - major
      - Tank C range widened. The first cut has 3.0 to 4.8 pF per half at
-       typical (varactor 380 um x 0.5 um per half, 2.3 pF MIM).
+       typical (varactor 380 um x 0.5 um per half, 2.3 pF MIM), from the C-V
+       deck of ``make blocks`` on the schematic.
      - ``tune`` at tt, slow_cold and fast_hot in CI. The crossing runs
        outside CI (ss with bcs, ff with wcs) have not been run yet and come
        with the step that closes the corners.
@@ -48,8 +49,8 @@ each finding, what in this project covers it now.
        4 GHz the tail floor is too high for 60 MHz, at slow_cold near
        3.3 GHz the ceiling is within 4 %.
      - major
-     - The first cut steers the whole of ``iq`` (tail 0.13 to 3.3 mA at
-       typical). ``tune`` searches inward from each end for the outermost
+     - The first cut steers the whole of ``iq`` into the tail mirror at the
+       top of vq. ``tune`` searches inward from each end for the outermost
        V_tune with a 60 MHz setting.
      - ``tune`` at fast_hot and slow_cold in CI.
    * - 5

@@ -3,16 +3,11 @@ import pytest
 
 from qbpf.envelope import decay_bandwidth, demodulated_envelope, window_mean
 
+from grids import jittered_time
+
 F0 = 3.6e9
 BW = 60e6
 SIGMA = np.pi * BW
-
-
-def jittered_time(t_stop, step, seed):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.5, 1.5, size=int(1.2 * t_stop / step))
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return t[t <= t_stop]
 
 
 def coupling_drift(t):

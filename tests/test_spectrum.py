@@ -3,13 +3,7 @@ import pytest
 
 from qbpf.spectrum import common_window, tone_amplitude
 
-
-def jittered_time(t_stop, step, seed):
-    # ngspice-like grid: uneven steps between half and one and a half of step
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.5, 1.5, size=int(1.2 * t_stop / step))
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return t[t <= t_stop]
+from grids import jittered_time
 
 
 def two_tones(t):

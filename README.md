@@ -40,7 +40,7 @@ All figures below come from the schematic (xschem netlists of the five leaf cell
 | IIP3 on the model (stretch, tt) | at least -25 dBm | | | no model yet |
 | Model peak gain against transistors | at most 1 dB | | | no model yet, pending |
 
-The supply current at the 60 MHz setting is 10.1 mA at tt and the input match is better than -30 dB (S11) there. The response and the ringing of the 30 MHz setting at tt look like this (schematic, `make plots`):
+In the same run, ac60 at tt also printed a supply current of 10.1 mA at the 60 MHz setting and an S11 of -36.5 dB there (schematic). The response and the ringing of the 30 MHz setting at tt look like this (schematic, `make plots`):
 
 ![60 MHz setting at tt](doc/response_60mhz.png)
 
@@ -53,8 +53,8 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 The design follows the second-order section of "A Q-Enhanced 3.6 GHz Tunable CMOS Bandpass Filter for Wideband Wireless Applications" (J. Ge, M.Sc. thesis, University of Saskatchewan, 2004, sections 3.1.2 to 3.1.8), which ran from 1.8 V. Three things changed at 1.2 V.
 
 - Stack headroom. Every stack lost a device's worth of voltage. The LNA's cascode gates sit at VDD, the pair's tail works with about 0.33 V at slow_cold, and the bias loop holds one diode per branch, because a PMOS diode over an NMOS diode needs about 1.4 V at slow_cold.
-- Varactor type. The thesis used p+-to-n-well junction varactors with a C_max/C_min of 1.11 (section 3.1.4.4). With at most 1.2 V of reverse bias a junction gives even less, so the varactors here are inversion-mode NMOS in an isolated p-well with source, drain and body on `vtune`. Their gate sits at the tank's common mode, which is VDD, so the control is referred to VDD (V_tune = V(vdd) - V(vtune)) and a setting held against VDD holds f0 as the supply moves (1.3 MHz over 1.08 to 1.32 V).
-- Tuning range. The thesis tuned f0 over about 150 MHz. Here the tank spans 3.0 to 4.8 pF per half at typical, which gives 3.20 to 4.03 GHz with 60 MHz settable at both ends. The C-V curve is steep near 3.6 GHz (about 4 GHz/V), so the control needs fine resolution there.
+- Varactor type. The thesis used p+-to-n-well junction varactors with a C_max/C_min of 1.11 (section 3.1.4.4). With at most 1.2 V of reverse bias a junction gives even less, so the varactors here are inversion-mode NMOS in an isolated p-well with source, drain and body on `vtune`. Their gate sits at the tank's common mode, which is VDD, so the control is referred to VDD (V_tune = V(vdd) - V(vtune)) and a setting held against VDD holds f0 as the supply moves (1.3 MHz over 1.08 to 1.32 V, supply row of the run above, schematic).
+- Tuning range. The thesis tuned f0 over about 150 MHz. Here `tank_core` spans 3.0 to 4.8 pF per half at typical over V_tune 0 to 1 V (the C-V deck of `make blocks`, schematic), which gives 3.20 to 4.03 GHz with 60 MHz settable at both ends (tune at tt in the run above). The C-V curve is steep near the 60 MHz setting: from 0.2 to 0.4 V the same deck gives 5.9 pF/V per half on about 3.9 pF, about 2.7 GHz/V of f0, so the control needs fine resolution there.
 
 ## Pins
 
@@ -66,7 +66,7 @@ The design follows the second-order section of "A Q-Enhanced 3.6 GHz Tunable CMO
 | `vq` | 0 to VDD, from ground | higher vq steers more of the bias current into the tail, for higher Q and narrower band |
 | `vdd`, `vss` | 1.08 to 1.32 V | one supply, shared with logic |
 
-At the 60 MHz setting at tt the controls sit at V_tune = 0.301 V and vq = 0.597 V.
+At the 60 MHz setting at tt the controls sit at V_tune = 0.301 V and vq = 0.597 V (ac60 at tt in the run above, schematic).
 
 ## Setting up and running
 
@@ -77,7 +77,7 @@ make main     # installs the Python packages, builds the netlists, runs the 60 M
 make test     # installs the Python packages and runs the tests of the measurement code
 ```
 
-`make main` prints f0, bandwidth, gain, rejection and S11 of the 60 MHz setting and then the power. `make signoff` runs `signoff run signoff/resonator.toml` on every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; the present run ends in `SIGNOFF OPEN` because of the rows in `signoff/pending`. `make blocks` runs the block decks (the junction areas that the kit gives the devices, and the varactor bank's C-V at 1.08 and 1.32 V), and `make plots` remakes the two plots above. CI runs `.ci/run`, which does all of this in a fresh clone.
+`make main` prints f0, bandwidth, gain, rejection and S11 of the 60 MHz setting and then the power. `make signoff` runs `signoff run signoff/resonator.toml` on every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; the present run ends in `SIGNOFF OPEN` because of the rows in `signoff/pending`. `make blocks` runs the block decks (the junction areas that the kit gives the devices, and the varactor bank's C-V at 1.08 and 1.32 V), and `make plots` remakes the two plots above. CI runs `.ci/run`, which installs the packages, builds the netlists, runs the tests and runs signoff in a fresh clone.
 
 ## Layout of the repository
 
