@@ -140,7 +140,8 @@ cloadn outn 0 {LOAD_FARAD}
             )
         return current
 
-    def sweep(self, setting, q, vdd=None, points=SWEEP_POINTS, start=SWEEP_START_HZ, stop=SWEEP_STOP_HZ):
+    def sweep(self, setting, q, vdd=None, points=SWEEP_POINTS, start=SWEEP_START_HZ, stop=SWEEP_STOP_HZ,
+              options=""):
         """One AC sweep: frequency, gain pins to load, differential input impedance, supply current."""
         self.sweeps += 1
         name = f"ac{self.runs + 1:03d}"
@@ -149,7 +150,7 @@ ac lin {points} {start} {stop}
 let h = v(outp,outn)/v(inp,inn)
 let zin = v(inp,inn)/(-i(vinp))
 wrdata {name}.txt h zin"""
-        log_text = self.run(self.deck(setting, q, control, vdd=vdd), "ac")
+        log_text = self.run(self.deck(setting, q, control, vdd=vdd, options=options), "ac")
         current = self.check_operating_point(log_text)
         freq, (h, zin) = read_wrdata(self.workdir / f"{name}.txt", ["h", "zin"])
         return freq, h, zin, current
@@ -167,8 +168,8 @@ wrdata {name}.txt {' '.join(vectors)}"""
         time, values = read_wrdata(self.workdir / f"{name}.txt", list(vectors))
         return time, dict(zip(vectors, values))
 
-    def figures(self, setting, q, vdd=None):
-        freq, h, _, _ = self.sweep(setting, q, vdd=vdd)
+    def figures(self, setting, q, vdd=None, options=""):
+        freq, h, _, _ = self.sweep(setting, q, vdd=vdd, options=options)
         return acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)
 
     def trim(self, bw_target_hz, vdd=None):
