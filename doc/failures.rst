@@ -87,3 +87,40 @@ it. The benches now start both control nodes from their driven values with a
 nodeset, and the operating-point check also refuses more than 10 uA into the
 control pins (their junction leakage reaches 1.2 uA at fast_hot with V_tune at
 the top of its range).
+
+Q drifted with temperature
+--------------------------
+
+With vq held at its 27 C setting, the first ``qctl`` let the band go from
+11 MHz at -40 C to 111 MHz at 85 C, even with V_tune set again for 3.6 GHz
+(``make temperature``, tt, 1.2 V, schematic). It compared vq with a
+reference made of a diode's Vgs and an rppd drop, and both moved up with
+temperature, so the share of ``iq`` steered into the tail fell from 65 % to
+30 %. Trimming the stage to 60 MHz at each temperature showed what the pair
+needs: 1.23, 1.40 and 1.61 mA of tail at -40, 27 and 85 C, a rise of 31 %
+while ``iq`` rises 73 %. So the tail has to be about half a copy of ``iq``
+and half a current that is flat with temperature.
+
+We made three attempts, the first two in exploration decks of ``qctl`` at
+DC, which compared the tail current at the 27 C setting with the need at
+-40 and 85 C.
+
+1. A degenerated steering pair whose output carried a share of ``iq`` plus
+   2 (vq - Vref) / RD, with a mirror of ``iq`` subtracted at the tail diode
+   to set the share. To reach 3.2 mA at the top of the range, the subtracted
+   and the steered currents had to be several times the tail's input, and
+   the steered side ran out of headroom below 185 uA. Dropped.
+2. The same pair with unequal sinks (SB larger than SA) and its difference
+   current taken through a PMOS mirror, so that the share of ``iq`` is
+   I(SB) - I(SA) and nothing has to be subtracted. The reference is two
+   weak-inversion diodes over an rppd, whose falling Vgs cancels the rising
+   iq R. With a 4 um reference resistor and a 125 um SB the stage gave 75,
+   63, 60, 61 and 66 MHz at -40, 0, 27, 55 and 85 C, stable, with V_tune set
+   again. The cold end sat near the 80 MHz edge of the window.
+3. The reference resistor lengthened to 4.5 um and SB widened to 130 um,
+   which moves a little more of the tail onto the flat part. ``make
+   temperature`` gives 65.6, 59.1, 60.2, 64.8 and 72.1 MHz, every one on the
+   stable branch. Both ends are wide by a few MHz because the reference
+   bends (the ``iq R`` term grows faster than linearly with temperature).
+   This is the present ``qctl``. The supply row moved from 54 to 67 MHz to
+   59 to 60 MHz with it, because the flat part follows no supply at all.

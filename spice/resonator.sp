@@ -14,6 +14,11 @@ xlsn sn vss inductor l=0.15n
 xltank tankp tankn vdd inductor_ct l=0.5n
 xcore tankp tankn vtune itail vdd vss tank_core
 
+* isolated p-well of the varactors, sized as tank_core's drawn deep n-well. It stands for the two
+* well junctions that the extraction does not give: p-well to n-buried layer on vtune, and
+* n-buried layer to substrate on vdd.
+xiso vtune vdd vss isolbox l=18.34u w=84.08u
+
 * buffer into the mixer
 xfol tankp tankn outp outn ifol vdd vss follower
 

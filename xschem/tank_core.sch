@@ -67,13 +67,6 @@ N 1220 -160 1200 -160 {lab=tankn}
 C {lab_pin.sym} 1200 -160 0 0 {name=l23 sig_type=std_logic lab=tankn}
 N 1260 -160 1340 -160 {lab=vtune}
 C {lab_pin.sym} 1340 -160 0 1 {name=l24 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/isolbox.sym} 1580 -160 0 0 {name=ISO model=isolbox l=20u w=60u spiceprefix=X}
-N 1580 -220 1580 -240 {lab=vtune}
-C {lab_pin.sym} 1580 -240 0 1 {name=l25 sig_type=std_logic lab=vtune}
-N 1580 -160 1520 -160 {lab=vdd}
-C {lab_pin.sym} 1520 -160 0 0 {name=l26 sig_type=std_logic lab=vdd}
-N 1580 -100 1580 -80 {lab=vss}
-C {lab_pin.sym} 1580 -80 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {inversion-mode varactors in the isolated p-well} 860 -60 0 0 0.3 0.3 {}
 T {0.5 to 2.4 pF per half over vtune 0 to 1.2 V} 860 -30 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C1 model=cap_cmim w=27.6e-6 l=27.6e-6 m=2 spiceprefix=X}
@@ -87,29 +80,3 @@ C {lab_pin.sym} 2000 -210 0 1 {name=l30 sig_type=std_logic lab=tankn}
 N 2000 -130 2000 -110 {lab=vss}
 C {lab_pin.sym} 2000 -110 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {2x 27.6u square: 2.3 pF fixed per half} 1720 -60 0 0 0.3 0.3 {}
-T {wire load estimate until drawn} 80 390 0 0 0.3 0.3 {}
-C {capa.sym} 100 500 0 0 {name=CW1 m=1 value=15f}
-N 100 470 100 450 {lab=tankp}
-C {lab_pin.sym} 100 450 0 1 {name=l32 sig_type=std_logic lab=tankp}
-N 100 530 100 550 {lab=vss}
-C {lab_pin.sym} 100 550 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {capa.sym} 210 500 0 0 {name=CW2 m=1 value=15f}
-N 210 470 210 450 {lab=tankn}
-C {lab_pin.sym} 210 450 0 1 {name=l34 sig_type=std_logic lab=tankn}
-N 210 530 210 550 {lab=vss}
-C {lab_pin.sym} 210 550 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {capa.sym} 320 500 0 0 {name=CW3 m=1 value=10f}
-N 320 470 320 450 {lab=tail}
-C {lab_pin.sym} 320 450 0 1 {name=l36 sig_type=std_logic lab=tail}
-N 320 530 320 550 {lab=vss}
-C {lab_pin.sym} 320 550 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {capa.sym} 430 500 0 0 {name=CW4 m=1 value=5f}
-N 430 470 430 450 {lab=itail}
-C {lab_pin.sym} 430 450 0 1 {name=l38 sig_type=std_logic lab=itail}
-N 430 530 430 550 {lab=vss}
-C {lab_pin.sym} 430 550 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {capa.sym} 540 500 0 0 {name=CW5 m=1 value=10f}
-N 540 470 540 450 {lab=vtune}
-C {lab_pin.sym} 540 450 0 1 {name=l40 sig_type=std_logic lab=vtune}
-N 540 530 540 550 {lab=vss}
-C {lab_pin.sym} 540 550 0 1 {name=l41 sig_type=std_logic lab=vss}
