@@ -124,3 +124,23 @@ DC, which compared the tail current at the 27 C setting with the need at
    bends (the ``iq R`` term grows faster than linearly with temperature).
    This is the present ``qctl``. The supply row moved from 54 to 67 MHz to
    59 to 60 MHz with it, because the flat part follows no supply at all.
+
+Q control short at ss, 1.08 V, 85 C
+-----------------------------------
+
+The crossing runs of ``make crossings`` on the extracted core found the low
+end of the tuning range at ss with wcs passives, 1.08 V and 85 C only 1.3 MHz
+inside its limit (3.449 GHz), because the Q control ran out: at vq = 0.95 VDD
+the band was still 63 MHz wide near 3.45 GHz. A DC deck of ``qctl`` at that
+corner gave 2.1 mA of tail at most. The steering device MB sat in triode,
+its source near 0.6 V and its drain held by the PMOS diode P1 at about
+0.48 V. The PMOS mirrors were doubled in width (lower Vgs), the sinks SA and
+SB widened by the same 100 um each (which raises the top of the range and
+leaves their difference, the share of ``iq``, as it was), the steering pair
+widened to 96 um and RD lengthened to 12 um to keep the slope near 10 mA/V
+of tail. The top of the range at that corner went to 3.5 mA, and ``tune``
+at slow_cold now finds 60 MHz settable down to 3.11 GHz (extracted core).
+The temperature balance moved with it (76 MHz at -40 C, 63 MHz at 85 C), so
+the reference resistor went from 4.5 um to 4.8 um, which gives 69.1, 60.6,
+59.9, 62.5 and 66.7 MHz at -40, 0, 27, 55 and 85 C (``make temperature``,
+extracted core).

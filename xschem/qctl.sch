@@ -10,7 +10,7 @@ C {iopin.sym} -300 -340 0 0 {name=p3 lab=itail}
 C {iopin.sym} -300 -310 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=vss}
 T {Q control: the tail current is a share of iq plus a current set by vq over an rppd, so that the pair keeps its gm over temperature} -500 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -20 0 0 {name=R w=0.5u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -20 0 0 {name=R w=0.5u l=4.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -50 0 -70 {lab=iq}
 C {lab_pin.sym} 0 -70 0 1 {name=l1 sig_type=std_logic lab=iq}
 N 0 10 0 30 {lab=nr}
@@ -35,7 +35,7 @@ N 20 420 100 420 {lab=vss}
 C {lab_pin.sym} 100 420 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {Vref = 2 Vgs + iq R, near 0.75 V and flat within 15 mV over -40 to 85 C:} -160 520 0 0 0.3 0.3 {}
 T {the weak-inversion diodes fall about as fast as iq R rises} -160 550 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -20 0 0 {name=MA l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -20 0 0 {name=MA l=0.5u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 -50 520 -70 {lab=da}
 C {lab_pin.sym} 520 -70 0 1 {name=l11 sig_type=std_logic lab=da}
 N 520 10 520 30 {lab=sa}
@@ -44,7 +44,7 @@ N 480 -20 460 -20 {lab=iq}
 C {lab_pin.sym} 460 -20 0 0 {name=l13 sig_type=std_logic lab=iq}
 N 520 -20 600 -20 {lab=vss}
 C {lab_pin.sym} 600 -20 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -20 0 0 {name=MB l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -20 0 0 {name=MB l=0.5u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 -50 920 -70 {lab=pd}
 C {lab_pin.sym} 920 -70 0 1 {name=l15 sig_type=std_logic lab=pd}
 N 920 10 920 30 {lab=sb}
@@ -53,13 +53,13 @@ N 880 -20 860 -20 {lab=vq}
 C {lab_pin.sym} 860 -20 0 0 {name=l17 sig_type=std_logic lab=vq}
 N 920 -20 1000 -20 {lab=vss}
 C {lab_pin.sym} 1000 -20 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=RD w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=RD w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 700 110 700 90 {lab=sa}
 C {lab_pin.sym} 700 90 0 1 {name=l19 sig_type=std_logic lab=sa}
 N 700 170 700 190 {lab=sb}
 C {lab_pin.sym} 700 190 0 1 {name=l20 sig_type=std_logic lab=sb}
-T {RD about 4.2 kohm: 2 (vq - Vref) / RD is the flat part of the output} 440 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 380 0 0 {name=SA l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {RD about 6.2 kohm: 2 (vq - Vref) / RD is the flat part of the output} 440 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 380 0 0 {name=SA l=1u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 350 520 330 {lab=sa}
 C {lab_pin.sym} 520 330 0 1 {name=l21 sig_type=std_logic lab=sa}
 N 520 410 520 430 {lab=vss}
@@ -68,7 +68,7 @@ N 480 380 460 380 {lab=ng}
 C {lab_pin.sym} 460 380 0 0 {name=l23 sig_type=std_logic lab=ng}
 N 520 380 600 380 {lab=vss}
 C {lab_pin.sym} 600 380 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 0 {name=SB l=1u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 0 {name=SB l=1u w=230u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 350 920 330 {lab=sb}
 C {lab_pin.sym} 920 330 0 1 {name=l25 sig_type=std_logic lab=sb}
 N 920 410 920 430 {lab=vss}
@@ -77,9 +77,9 @@ N 880 380 860 380 {lab=ng}
 C {lab_pin.sym} 860 380 0 0 {name=l27 sig_type=std_logic lab=ng}
 N 920 380 1000 380 {lab=vss}
 C {lab_pin.sym} 1000 380 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {SB - SA, 0.3 iq, is the share of iq in the output;} 440 480 0 0 0.3 0.3 {}
-T {SA + SB sets the top of the control range} 440 510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=PA l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {SB - SA, 0.3 iq, is the share of iq in the output, and SA + SB,} 440 480 0 0 0.3 0.3 {}
+T {2.6 iq, the top of the control range: 3.4 mA of tail at ss, 1.08 V, 85 C} 440 510 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=PA l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 -330 520 -350 {lab=vdd}
 C {lab_pin.sym} 520 -350 0 1 {name=l29 sig_type=std_logic lab=vdd}
 N 520 -270 520 -250 {lab=da}
@@ -88,7 +88,7 @@ N 480 -300 460 -300 {lab=da}
 C {lab_pin.sym} 460 -300 0 0 {name=l31 sig_type=std_logic lab=da}
 N 520 -300 600 -300 {lab=vdd}
 C {lab_pin.sym} 600 -300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=PM l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=PM l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 -330 920 -350 {lab=vdd}
 C {lab_pin.sym} 920 -350 0 1 {name=l33 sig_type=std_logic lab=vdd}
 N 920 -270 920 -250 {lab=pd}
@@ -97,7 +97,7 @@ N 880 -300 860 -300 {lab=da}
 C {lab_pin.sym} 860 -300 0 0 {name=l35 sig_type=std_logic lab=da}
 N 920 -300 1000 -300 {lab=vdd}
 C {lab_pin.sym} 1000 -300 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=P1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=P1 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -330 1320 -350 {lab=vdd}
 C {lab_pin.sym} 1320 -350 0 1 {name=l37 sig_type=std_logic lab=vdd}
 N 1320 -270 1320 -250 {lab=pd}
@@ -106,7 +106,7 @@ N 1280 -300 1260 -300 {lab=pd}
 C {lab_pin.sym} 1260 -300 0 0 {name=l39 sig_type=std_logic lab=pd}
 N 1320 -300 1400 -300 {lab=vdd}
 C {lab_pin.sym} 1400 -300 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=P2 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=P2 l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1720 -330 1720 -350 {lab=vdd}
 C {lab_pin.sym} 1720 -350 0 1 {name=l41 sig_type=std_logic lab=vdd}
 N 1720 -270 1720 -250 {lab=itail}
