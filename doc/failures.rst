@@ -144,3 +144,18 @@ The temperature balance moved with it (76 MHz at -40 C, 63 MHz at 85 C), so
 the reference resistor went from 4.5 um to 4.8 um, which gives 69.1, 60.6,
 59.9, 62.5 and 66.7 MHz at -40, 0, 27, 55 and 85 C (``make temperature``,
 extracted core).
+
+Top of the tuning range lost to the drawn wiring
+------------------------------------------------
+
+The extracted core added 376 fF of wiring (most of it tankp and tankn to
+vtune, about 84 fF a side), which lowered the core's own resonance by 3.4 %
+and the stage's f0_high at slow_cold from 3.90 to 3.785 GHz. At the crossings
+ff with wcs passives (1.08 V and 1.32 V, 85 C) f0_high fell to 3.747 and
+3.741 GHz, under the 3.75 GHz limit, with V_tune already at the bottom of its
+range (``make crossings``, extracted core). The tank MIM went from two
+27.6 um squares to two 26.8 um squares per half (2.29 to 2.15 pF), which
+gives 3.820 GHz at ff with wcs and 1.32 V and 3.866 GHz at slow_cold, while
+the low end stays near 3.1 to 3.2 GHz, where the Q control and not the
+capacitance sets it (``signoff sim benches/offline.toml tune``, extracted
+core).

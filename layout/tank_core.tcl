@@ -14,7 +14,7 @@ set var_w 380
 set var_l 0.5
 set var_nf 76
 set var_rows 2
-set mim_side 27.6
+set mim_side 26.8
 set mim_m 2
 
 # geometry of the kit's generator (sg13g2::ruleset)

@@ -19,6 +19,10 @@ xcore tankp tankn vtune itail vdd vss tank_core
 * n-buried layer to substrate on vdd.
 xiso vtune vdd vss isolbox l=18.34u w=84.08u
 
+* V_tune bypass: the varactors' even-order charge would otherwise beat on vtune through its 10 kohm
+* drive and mix back into the band as IM3. 19 pF to VDD, since the setting is held against VDD.
+xdecap_tune vtune vdd cap_cmim w=50u l=50u m=5
+
 * buffer into the mixer
 xfol tankp tankn outp outn ifol vdd vss follower
 

@@ -69,14 +69,14 @@ N 1260 -160 1340 -160 {lab=vtune}
 C {lab_pin.sym} 1340 -160 0 1 {name=l24 sig_type=std_logic lab=vtune}
 T {inversion-mode varactors in the isolated p-well} 860 -60 0 0 0.3 0.3 {}
 T {0.5 to 2.4 pF per half over vtune 0 to 1.2 V} 860 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C1 model=cap_cmim w=27.6e-6 l=27.6e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C1 model=cap_cmim w=26.8e-6 l=26.8e-6 m=2 spiceprefix=X}
 N 1800 -190 1800 -210 {lab=tankp}
 C {lab_pin.sym} 1800 -210 0 1 {name=l28 sig_type=std_logic lab=tankp}
 N 1800 -130 1800 -110 {lab=vss}
 C {lab_pin.sym} 1800 -110 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 -160 0 0 {name=C2 model=cap_cmim w=27.6e-6 l=27.6e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -160 0 0 {name=C2 model=cap_cmim w=26.8e-6 l=26.8e-6 m=2 spiceprefix=X}
 N 2000 -190 2000 -210 {lab=tankn}
 C {lab_pin.sym} 2000 -210 0 1 {name=l30 sig_type=std_logic lab=tankn}
 N 2000 -130 2000 -110 {lab=vss}
 C {lab_pin.sym} 2000 -110 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {2x 27.6u square: 2.3 pF fixed per half} 1720 -60 0 0 0.3 0.3 {}
+T {2x 26.8u square: 2.15 pF fixed per half, leaves room above 3.75 GHz for the drawn wiring} 1720 -60 0 0 0.3 0.3 {}
