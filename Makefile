@@ -119,3 +119,13 @@ temperature: $(DEPS) netlists layout
 	rm -rf build/temperature
 	signoff sim benches/offline.toml temperature --corner tt --samples 0 --out build/temperature
 	grep -E ' C |_v = ' build/temperature/spec/temperature/tt/command.log
+
+# Two-tone IM3 and IIP3 of the 60 MHz setting at tt, outside CI. The figures are printed even
+# when the bench fails, and the bench's status is passed on.
+.PHONY: twotone
+
+twotone: $(DEPS) netlists layout
+	signoff sim benches/offline.toml twotone --corner tt --samples 0 -j 2 --out build/twotone/sim; \
+	status=$$?; \
+	grep -E '^[a-z0-9_]+ = ' build/twotone/sim/spec/twotone/tt/command.log || status=1; \
+	exit $$status

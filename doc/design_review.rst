@@ -5,7 +5,9 @@ The plan was reviewed before any circuit work by reviewers who had only the
 specification, its locked rows and the plan. They worked concrete cases by
 hand and reported only faults they could show. The plan was changed as each
 fix says and no limit was eased. This table keeps the result and says, for
-each finding, what in this project covers it now.
+each finding, what in this project covers it now. Findings 11 to 17 came
+from a second round, on the first cut's netlists and the revised plan for
+temperature, linearity, layout and the model.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,8 @@ each finding, what in this project covers it now.
      - blocker
      - A locked ``core.limits.toml`` with one row on the core alone comes
        with the layout step.
-     - Nothing yet. The layout step adds ``signoff/core.toml``. Listed as
-       ``layout`` in ``signoff/pending``.
+     - ``signoff run signoff/core.toml`` (lock check, drc, lvs, pex and
+       core_f0_top) in CI.
    * - 2
      - Tuning range at the crossings of MIM and oxide corners: with 3.3 to
        4.5 pF the low end reaches only about 3.46 GHz at ss with bcs caps.
@@ -32,9 +34,10 @@ each finding, what in this project covers it now.
      - Tank C range widened. The first cut has 3.0 to 4.8 pF per half at
        typical (varactor 380 um x 0.5 um per half, 2.3 pF MIM), from the C-V
        deck of ``make blocks`` on the schematic.
-     - ``tune`` at tt, slow_cold and fast_hot in CI. The crossing runs
-       outside CI (ss with bcs, ff with wcs) have not been run yet and come
-       with the step that closes the corners.
+     - ``tune`` at tt, slow_cold and fast_hot in CI, and ``make crossings``
+       outside CI at the six crossing corners (``doc/crossings.rst``). On
+       the extracted core the tank MIM was trimmed to 2.15 pF per half to
+       keep f0_high above 3.75 GHz at ff with wcs passives.
    * - 3
      - Varactor body on the substrate: V_sb moves with VDD, and f0 moves
        12 to 17 MHz over 1.2 to 1.32 V against the 15 MHz limit.
@@ -98,5 +101,80 @@ each finding, what in this project covers it now.
      - minor
      - Few varactor fingers per half, and one extracted ring30 run timed as
        soon as the core is drawn.
-     - Nothing yet (the core is schematic). The README records the CI wall
-       time of the schematic run.
+     - One extracted ring30 run at tt took 4 min 44 s of wall time on one
+       core (152 varactor fingers as separate devices). The README records
+       the CI wall time with the extracted core.
+   * - 11
+     - Q over temperature: with vq held at its 27 C setting, the first
+       ``qctl`` steered 65 % of ``iq`` into the tail at -40 C and 30 % at
+       85 C, so the band went from near oscillation when cold to twice its
+       width when hot.
+     - major
+     - ``qctl`` rebuilt: the tail is a fixed share of ``iq`` (the difference
+       of two sinks) plus 2 (vq - Vref) / RD, with Vref made flat by
+       weak-inversion diodes under an rppd (``doc/failures.rst``, Q drifted
+       with temperature).
+     - ``make temperature`` at tt and 1.2 V on the extracted core: with vq
+       held and V_tune set again, 69.1, 60.6, 59.9, 62.5 and 66.7 MHz at
+       -40, 0, 27, 55 and 85 C, all stable. The supply row in CI.
+   * - 12
+     - A plain copy of ``iq`` over-corrects, because the loop holds the gm
+       of its L = 2 um devices and the pair is L = 0.13 um.
+     - major
+     - Half of the tail at the 60 MHz setting follows ``iq`` and half is
+       flat. Trimming the first cut at -40, 27 and 85 C showed that the pair
+       needs 31 % more tail over the range while ``iq`` rises 73 %.
+     - The same ``make temperature`` run.
+   * - 13
+     - IIP3 of the first cut is about -29 dBm on the transistors, short of
+       the -25 dBm stretch, and a larger pair overdrive costs tail headroom
+       at slow_cold.
+     - major
+     - LINEARITY_FIX
+     - ``make twotone`` at tt (tones 10 MHz and 2 MHz apart, two levels
+       5 dB apart). The gain and noise rows at slow_cold in CI.
+   * - 14
+     - The model's IIP3 can read optimistic, because a memoryless fit of
+       the pair misses the varactors' C-V curve.
+     - major
+     - The two-tone runs at 2 and 10 MHz spacing separate the mechanisms
+       on the transistors. The model and its two-tone come in the next
+       step.
+     - ``make twotone`` for the transistors. The model side is listed as
+       ``model`` in ``signoff/pending``.
+   * - 15
+     - The drawn core can't be checked with an ``isolbox`` in its
+       schematic, and the kit's deep n-well generator alone fails nmosi.b
+       and nmosi.d.
+     - blocker
+     - The isolbox moved into ``spice/resonator.sp``, sized as the drawn
+       deep n-well (84.08 um by 18.34 um). The layout script paints the
+       deep n-well 0.3 um wider than the generator on every side, and
+       ``make layout`` stops when the two sizes differ.
+     - ``signoff run signoff/core.toml`` (drc and lvs) in CI.
+   * - 16
+     - A capacitance-ratio row on the core guards the width of the range
+       but not its position.
+     - major
+     - The core's row is its resonance with the tank inductor at V_tune =
+       5 % of VDD, and the stage's f0 rows run on the extracted core.
+     - core_f0_top in ``signoff/core.toml`` and f0_high in
+       ``signoff/resonator.toml``, both on the extracted core. The drawn
+       wiring (376 fF) lowered the stage's top by about 3.4 %, and the tank
+       MIM was trimmed for it.
+   * - 17
+     - Fewer, wider varactor fingers add gate resistance that no
+       simulation holds.
+     - major
+     - Fingers stay at 5 um (76 per half), with the gate contacted at both
+       ends.
+     - ``make varactor-rf`` (schematic, tt, V_tune 0.3 V, tail off): the
+       kit's ``rfmode=1`` raises the tank's loss from 8.90 to 23.72 mS per
+       half. Almost all of it is the model's fixed gate-contact term (RGO,
+       40 ohm an instance, not divided by the finger count). With RGO at
+       zero the distributed gate resistance of the 5 um fingers adds
+       0.4 mS, as planned. In an exploration run on the extracted netlist,
+       with one device a finger, ``rfmode=1`` adds 4.9 mS per half. The
+       signed-off runs leave
+       ``rfmode`` off. Whether the 40 ohm term applies to fingers contacted
+       at both ends is open, and the README lists it.
