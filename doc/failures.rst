@@ -159,3 +159,43 @@ gives 3.820 GHz at ff with wcs and 1.32 V and 3.866 GHz at slow_cold, while
 the low end stays near 3.1 to 3.2 GHz, where the Q control and not the
 capacitance sets it (``signoff sim benches/offline.toml tune``, extracted
 core).
+
+IIP3 short of the stretch figure
+--------------------------------
+
+The first cut with the drawn core gave an IIP3 of -29.5 to -28.1 dBm on the
+transistors at tt (``make twotone``, extracted core), against the -25 dBm
+stretch figure. One-off schematic runs at -45 dBm told the mechanisms
+apart. With the varactors replaced by linear capacitors the stage reached
+-24.2 dBm (10 MHz spacing) and -24.7 dBm (2 MHz), so the pair alone is near
+its square-law estimate and the varactors' C-V curve costs about 3.5 dB.
+With vtune driven stiffly instead of through its 10 kohm the figures were
+-27.6 and -28.0 dBm, because the varactors' even-order charge beats on
+vtune at the tone spacing (223 uV at 10 MHz) and moves f0 at 2.7 GHz/V.
+A larger pair overdrive would therefore buy little. The 60 MHz setting
+already sits near the steepest point of the C-V curve, where its curvature
+is smallest.
+
+We made three recorded attempts, each with ``signoff sim benches/offline.toml
+twotone --corner tt`` on the extracted core (the command that ``make
+twotone`` runs). The figures are the worse of the two input levels (-50 and
+-45 dBm per tone).
+
+1. The first cut: -29.5 dBm at 10 MHz spacing, -28.5 dBm at 2 MHz.
+2. A 19 pF MIM bypass from vtune to VDD in ``resonator.sp`` (and the tank
+   MIM trimmed for the drawn wiring): -28.0 and -28.3 dBm. The bypass
+   removes most of the beat at 10 MHz and little at 2 MHz, where its
+   impedance is still near the 10 kohm drive.
+3. The same with 12 um instead of 16 um of tank cascode in ``lna`` (84 um of
+   dump cascode), so that 12.5 % instead of 17 % of the signal current
+   reaches the tank: -25.1 and -25.5 dBm. The gain at slow_cold falls from
+   14.4 to 11.3 dB, which keeps 3.3 dB of margin over 8 dB, and the noise
+   figure rises from 11.9 to 14.5 dB at slow_cold and from 10.7 to 13.1 dB
+   at tt (``signoff sim signoff/resonator.toml ac60 noise``, extracted
+   core), past the 12 dB stretch figure.
+
+Attempt 3 is drawn. It brings IIP3 within 0.5 dB of its stretch figure and
+costs the noise-figure stretch row. The two stretch rows trade against each
+other at a fixed tank, because both are set by how much signal current
+reaches it. The model's IIP3, which the stretch row judges, comes with the
+model.

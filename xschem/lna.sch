@@ -29,7 +29,7 @@ N 0 230 0 250 {lab=lgn}
 C {lab_pin.sym} 0 250 0 1 {name=l4 sig_type=std_logic lab=lgn}
 T {30u square: 1.35 pF, part of} -60 300 0 0 0.3 0.3 {}
 T {the input resonance} -60 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=C1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=C1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 -190 620 -210 {lab=outp}
 C {lab_pin.sym} 620 -210 0 1 {name=l5 sig_type=std_logic lab=outp}
 N 620 -130 620 -110 {lab=x1}
@@ -38,7 +38,7 @@ N 580 -160 560 -160 {lab=vdd}
 C {lab_pin.sym} 560 -160 0 0 {name=l7 sig_type=std_logic lab=vdd}
 N 620 -160 700 -160 {lab=vss}
 C {lab_pin.sym} 700 -160 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=C2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=C2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 -190 920 -210 {lab=outn}
 C {lab_pin.sym} 920 -210 0 1 {name=l9 sig_type=std_logic lab=outn}
 N 920 -130 920 -110 {lab=x2}
@@ -47,7 +47,7 @@ N 880 -160 860 -160 {lab=vdd}
 C {lab_pin.sym} 860 -160 0 0 {name=l11 sig_type=std_logic lab=vdd}
 N 920 -160 1000 -160 {lab=vss}
 C {lab_pin.sym} 1000 -160 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -160 0 0 {name=D1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -160 0 0 {name=D1 l=0.13u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1240 -190 1240 -210 {lab=vdd}
 C {lab_pin.sym} 1240 -210 0 1 {name=l13 sig_type=std_logic lab=vdd}
 N 1240 -130 1240 -110 {lab=x1}
@@ -56,7 +56,7 @@ N 1200 -160 1180 -160 {lab=vdd}
 C {lab_pin.sym} 1180 -160 0 0 {name=l15 sig_type=std_logic lab=vdd}
 N 1240 -160 1320 -160 {lab=vss}
 C {lab_pin.sym} 1320 -160 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -160 0 0 {name=D2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -160 0 0 {name=D2 l=0.13u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1540 -190 1540 -210 {lab=vdd}
 C {lab_pin.sym} 1540 -210 0 1 {name=l17 sig_type=std_logic lab=vdd}
 N 1540 -130 1540 -110 {lab=x2}
@@ -65,9 +65,9 @@ N 1500 -160 1480 -160 {lab=vdd}
 C {lab_pin.sym} 1480 -160 0 0 {name=l19 sig_type=std_logic lab=vdd}
 N 1540 -160 1620 -160 {lab=vss}
 C {lab_pin.sym} 1620 -160 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {tank cascodes take 4 of 24 fingers, so} 540 -320 0 0 0.3 0.3 {}
-T {about 17 % of the signal reaches the tank} 540 -290 0 0 0.3 0.3 {}
-T {dump cascodes, the other 20 fingers} 1160 -320 0 0 0.3 0.3 {}
+T {tank cascodes take 12 of 96 um, so} 540 -320 0 0 0.3 0.3 {}
+T {12.5 % of the signal reaches the tank (linearity)} 540 -290 0 0 0.3 0.3 {}
+T {dump cascodes, the other 84 um} 1160 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1 l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 170 620 150 {lab=x1}
 C {lab_pin.sym} 620 150 0 1 {name=l21 sig_type=std_logic lab=x1}
