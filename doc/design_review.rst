@@ -130,7 +130,13 @@ temperature, linearity, layout and the model.
        the -25 dBm stretch, and a larger pair overdrive costs tail headroom
        at slow_cold.
      - major
-     - LINEARITY_FIX
+     - Two-tone runs showed that the varactors' C-V curve and the beat on
+       vtune, not the pair, set IIP3, so the pair was left as it was. A
+       19 pF bypass from vtune to VDD and a tank cascode of 12 instead of
+       16 um (12.5 % of the signal current into the tank) raise IIP3 from
+       -29.5 to -25.5 dBm (worse spacing and level), at the cost of 3 dB of
+       gain and the noise-figure stretch row (``doc/failures.rst``, IIP3
+       short of the stretch figure).
      - ``make twotone`` at tt (tones 10 MHz and 2 MHz apart, two levels
        5 dB apart). The gain and noise rows at slow_cold in CI.
    * - 14

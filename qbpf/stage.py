@@ -90,6 +90,10 @@ class Stage:
 * transient deck), so both control nodes start from their driven values.
 .nodeset v(vtune)={vdd - setting:.6g} v(vq)={q}
 
+* With both controls at the top of their ranges at ss, 1.08 V, -40 C the operating point failed
+* every stepping method. 1 Tohm from each node to ground (1 pS) lets it converge.
+.option rshunt=1e12
+
 * supply through the package
 vsup supply 0 {vdd}
 rpkg supply pkg 0.5
