@@ -53,14 +53,14 @@ blocks: netlists
 	cd build/blocks && ngspice -b ../../benches/varactor_cv.sp > varactor_cv.log 2>&1
 	grep -E '^(setting|cv_shift_pct)' build/blocks/varactor_cv.log
 
-# datasheet plots, from the schematic at typical; the PNGs in doc/ are made by this target
+# datasheet plots at typical, with the extracted core; the PNGs in doc/ are made by this target
 plots: $(DEPS) netlists layout
 	signoff sim signoff/resonator.toml ac60 --corner tt
 	signoff sim signoff/resonator.toml ring30 --corner tt
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py response build/signoff/resonator.sim.ac60/spec/ac60/tt doc/response_60mhz.png \
-	  --note "schematic, tt 1.2 V 27 C: make plots (signoff sim ac60, last sweep)"
+	  --note "extracted core, tt 1.2 V 27 C: make plots (signoff sim ac60, last sweep)"
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py ringing build/signoff/resonator.sim.ring30/spec/ring30/tt doc/ringing_30mhz.png \
-	  --note "schematic, tt 1.2 V 27 C: make plots (signoff sim ring30)"
+	  --note "extracted core, tt 1.2 V 27 C: make plots (signoff sim ring30)"
 
 # drawn tank_core: Magic in batch writes build/layout, KLayout renders the committed PNG
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

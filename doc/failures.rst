@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure met while designing the stage, with its cause and the fix. The
-runs named here are exploration decks of the first cut at typical (tt, 1.2 V,
-27 C) on the schematic.
+Each failure met while designing the stage, with its cause and the fix. Where
+an entry names no run, the runs were exploration decks of the first cut at
+typical (tt, 1.2 V, 27 C) on the schematic. The later entries name their runs
+and say whether the core was extracted.
 
 Tail off, no Q enhancement
 --------------------------
@@ -199,3 +200,16 @@ costs the noise-figure stretch row. The two stretch rows trade against each
 other at a fixed tank, because both are set by how much signal current
 reaches it. The model's IIP3, which the stretch row judges, comes with the
 model.
+
+Operating point lost at the top of both controls
+------------------------------------------------
+
+After the Q control was rebuilt, ``tune`` failed at the crossing ss with bcs
+passives, 1.08 V and -40 C (``make crossings``, extracted core). Searching
+the top of the tuning range, it set V_tune to 5 % of VDD and vq to 95 %, and
+ngspice's operating point failed through gmin stepping, source stepping and
+the transient ramp, naming the isolated well's diode. No node is floating
+there, and the same setting converges with a 1 Tohm shunt from every node
+to ground (``.option rshunt=1e12``, 1 pS a node), which the stage decks now
+carry. The operating-point check on supply and control currents still runs
+after it.
