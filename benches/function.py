@@ -4,7 +4,7 @@
 import math
 import sys
 
-from qbpf import spectrum
+from qbpf import intermod, spectrum
 from qbpf.stage import F0_TARGET_HZ, REJECT_HZ, SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
@@ -19,8 +19,7 @@ def main():
     result = stage.trim(BW_TARGET_HZ)
 
     # available power of each tone into the 100 ohm differential source, split over the two sides
-    emf = math.sqrt(8.0 * SOURCE_OHM * 10 ** (TONE_DBM / 10.0) * 1e-3)
-    side = emf / 2.0
+    side = intermod.source_emf(TONE_DBM, SOURCE_OHM) / 2.0
     source = f"""vinp srcp tonep 0 sin(0 {side} {F0_TARGET_HZ})
 vinp2 tonep 0 0 sin(0 {side} {REJECT_HZ})
 vinn srcn tonen 0 sin(0 {-side} {F0_TARGET_HZ})

@@ -51,16 +51,19 @@ class Limit:
         return f"at most {self.maximum:g}{unit}"
 
 
-def read_limits(path):
-    """The rows of a limits file that have a bound, by name."""
+def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise RunError(f"{path}: limits file is missing")
+        raise RunError(f"{path}: {what} is missing")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RunError(f"{path}: {error}") from None
 
+
+def read_limits(path):
+    """The rows of a limits file that have a bound, by name."""
+    data = read_toml(path, "limits file")
     limits = {}
     for entry in data.get("spec", []):
         name, figure = entry.get("name"), entry.get("figure", "")
@@ -77,13 +80,7 @@ def read_limits(path):
 
 def read_corners(path):
     """The [[corner]] entries of a configuration, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path}: configuration is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RunError(f"{path}: {error}") from None
+    data = read_toml(path, "configuration")
     return {corner["name"]: corner for corner in data.get("corner", [])}
 
 
