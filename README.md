@@ -1,6 +1,6 @@
 # Q-enhanced 3.6 GHz bandpass stage on IHP SG13G2
 
-This IP is a tunable second-order bandpass stage with gain for the receive path of a radio SoC. It runs from the SoC's 1.2 V supply (1.08 to 1.32 V, -40 to 85 C) and sets a 60 MHz bandwidth at 3.6 GHz with about 14.6 dB of gain ahead of the mixer. An inductively degenerated cascode LNA drives a parallel LC tank, a cross-coupled NMOS pair cancels most of the tank loss (Q enhancement), and its tail current sets Q and bandwidth. Inversion-mode MOS varactors in an isolated p-well tune f0. A constant-gm bias feeds every block, and the Q control hands the tail a share of its current plus a part set by vq over an rppd, so that the pair keeps its gm, and the stage its Q, over supply and temperature. A differential source follower drives the mixer input (200 fF per side).
+This IP is a tunable second-order bandpass stage with gain for the receive path of a radio SoC. It runs from the SoC's 1.2 V supply (1.08 to 1.32 V, -40 to 85 C) and sets a 60 MHz bandwidth at 3.6 GHz with about 14.6 dB of gain ahead of the mixer (tt, from the sign-off run below). An inductively degenerated cascode LNA drives a parallel LC tank, a cross-coupled NMOS pair cancels most of the tank loss (Q enhancement), and its tail current sets Q and bandwidth. Inversion-mode MOS varactors in an isolated p-well tune f0. A constant-gm bias feeds every block, and the Q control hands the tail a share of its current plus a part set by vq over an rppd, so that the pair keeps its gm, and the stage its Q, over supply and temperature. A differential source follower drives the mixer input (200 fF per side).
 
 ```
  inp/inn -> Cc -> Lg -> [lna] -> tankp/tankn -> [follower] -> outp/outn (200 fF each)
@@ -16,7 +16,7 @@ The leaf cells are xschem schematics. The core, `tank_core` (the pair, its tail 
 
 ## Results
 
-The figures below come from `signoff run signoff/resonator.toml` as `.ci/run` ran it in a fresh clone on 2026-12-20: the transistors of all five leaves, with `tank_core` extracted from its layout (capacitance only) and the other four leaves as schematics with estimated wire loads. Signoff's own table calls these figures "on the schematic" because four of the five leaves are schematics. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with 8 fixed-seed mismatch samples at tt. Each row holds at every corner unless it says otherwise. The whole `.ci/run` took 4 min 29 s of wall time (26 CPU minutes) on 8 cores. One extracted ring30 run at tt alone takes 4 min 44 s on one core.
+The figures below come from `signoff run signoff/resonator.toml` as `.ci/run` ran it in a fresh clone on 2026-12-20: the transistors of all five leaves, with `tank_core` extracted from its layout (capacitance only) and the other four leaves as schematics with estimated wire loads. Signoff's own table calls these figures "on the schematic" because four of the five leaves are schematics. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with 8 fixed-seed mismatch samples at tt. Each row holds at every corner unless it says otherwise. The whole `.ci/run` took 4 min 29 s of wall time (26 CPU minutes) on 8 cores. One ring30 run at tt alone, timed while designing (`signoff sim signoff/resonator.toml ring30 --corner tt`, extracted core), took 4 min 44 s on one core.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from `signoff run signoff/resonator.toml` as `.ci/run` ra
 | IIP3 on the model (stretch, tt) | at least -25 dBm | | | no model yet |
 | Model peak gain against transistors | at most 1 dB | | | no model yet, pending |
 
-The noise-figure stretch row was given up for linearity. The varactors' C-V curve, not the pair, set the first cut's IIP3 (-29.5 dBm on the transistors), so we spent 3 dB of the gain margin by sending 12.5 % instead of 17 % of the LNA's signal current into the tank, which raised IIP3 to -25.5 dBm and the noise figure at slow_cold from 11.9 to 14.5 dB (`doc/linearity.rst`, and the design failures under "IIP3 short of the stretch figure"). In the same sign-off run, ac60 at tt printed a supply current of 10.3 mA at the 60 MHz setting and an S11 of -39.3 dB there. The response and the ringing of the 30 MHz setting at tt look like this (extracted core, `make plots`):
+The noise-figure stretch row was given up for linearity. The varactors' C-V curve, not the pair, set the first cut's IIP3 (-29.5 dBm on the transistors), so we spent 3 dB of the gain margin by sending 12.5 % instead of 17 % of the LNA's signal current into the tank. That raised IIP3 on the transistors to -25.5 dBm (`make twotone`, extracted core, `doc/linearity.rst`) and the noise figure at slow_cold from 11.9 dB (the first cut's sign-off run, schematic) to 14.5 dB (the run above). The design failures keep the steps under "IIP3 short of the stretch figure". In the same sign-off run, ac60 at tt printed a supply current of 10.3 mA at the 60 MHz setting and an S11 of -39.3 dB there. The response and the ringing of the 30 MHz setting at tt look like this (extracted core, `make plots`):
 
 ![60 MHz setting at tt](doc/response_60mhz.png)
 
@@ -65,8 +65,8 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 ## Open points
 
 - The kit's `rfmode=1` adds the MOS gate, bulk and junction resistances that the signed-off runs leave out. On the varactors it raises the tank's loss from 8.90 to 23.72 mS per half (schematic, one instance of 76 fingers, `make varactor-rf`) and by 4.9 mS per half on the extracted netlist, one device a finger (an exploration run). Almost all of it is the model's fixed gate-contact term of 40 ohm an instance. The distributed gate resistance of our 5 um fingers, contacted at both ends, adds only 0.4 mS. If the fixed term were real for every finger, the Q control would have to cancel about half as much loss again, and we have not checked that its range covers that. This needs the kit's documentation on that term before tape-out.
-- The noise figure is 13.1 dB at tt and 14.5 dB at slow_cold, past its 12 dB stretch figure, as explained above.
-- IIP3 on the transistors is 0.5 dB short of the -25 dBm stretch figure at the worse spacing. The row is judged on the model, which comes next.
+- The noise figure is 13.1 dB at tt and 14.5 dB at slow_cold (sign-off run above, extracted core), past its 12 dB stretch figure, as explained above.
+- IIP3 on the transistors is 0.5 dB short of the -25 dBm stretch figure at the worse spacing (`make twotone`, extracted core). The row is judged on the model, which comes next.
 
 ## What 1.2 V changed
 
@@ -83,10 +83,10 @@ The design follows the second-order section of "A Q-Enhanced 3.6 GHz Tunable CMO
 | `inp`, `inn` | AC coupled on chip | RF input from a 100 ohm differential source |
 | `outp`, `outn` | DC about VDD - 0.6 V | to the mixer input, 200 fF per side |
 | `vtune` | V(vdd) - V(vtune) from 0 to VDD | varactor source, drain and body; higher V_tune means lower f0 |
-| `vq` | 0 to VDD, from ground | tail current control; the tail is off below about 0.65 V and rises about 10 mA/V near the 60 MHz setting, up to 3.6 mA at typical |
+| `vq` | 0 to VDD, from ground | tail current control; the tail is off below about 0.65 V and rises about 10 mA/V near the 60 MHz setting, up to 3.6 mA at typical (operating points of the stage at tt, extracted core, exploration runs) |
 | `vdd`, `vss` | 1.08 to 1.32 V | one supply, shared with logic |
 
-At the 60 MHz setting at tt the controls sit at V_tune = 0.298 V and vq = 0.796 V, with 1.24 mA of tail (ac60 at tt in the sign-off run, and an operating point of the same setting).
+At the 60 MHz setting at tt the controls sit at V_tune = 0.298 V and vq = 0.796 V, with 1.24 mA of tail (ac60 at tt in the sign-off run, and an exploration operating point of the same setting, extracted core).
 
 ## Setting up and running
 
