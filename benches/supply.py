@@ -3,6 +3,7 @@
 
 import sys
 
+from qbpf.drift import write_points
 from qbpf.stage import F0_TARGET_HZ, Stage, report
 from qbpf.supply import supply_spread
 
@@ -22,6 +23,7 @@ def main():
         print(f"at {vdd:.2f} V: f0 {figures.f0_hz / 1e9:.5f} GHz, bandwidth {figures.bw_hz / 1e6:.2f} MHz")
         points.append((vdd, figures))
 
+    write_points(stage.workdir / "supply_points.csv", "vdd_v", points)
     spread = supply_spread(points, F0_TARGET_HZ)
     report(
         bw_min_mhz=spread.bw_min_hz / 1e6,

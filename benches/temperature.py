@@ -3,6 +3,7 @@
 
 import sys
 
+from qbpf.drift import write_points
 from qbpf.frequency import FrequencyError, set_frequency
 from qbpf.stage import F0_TARGET_HZ, Stage, control_range, report
 
@@ -22,9 +23,11 @@ def main():
 
     # A later .temp card overrides the header's, so each deck names its own temperature.
     figures = {}
+    held_points = []
     for temp in TEMPERATURES_C:
         options = f".temp {temp}"
         held = stage.figures(result.tune, result.q, options=options)
+        held_points.append((temp, held))
         try:
             tune, retuned, _ = set_frequency(
                 lambda setting: stage.figures(setting, result.q, options=options),
@@ -46,6 +49,7 @@ def main():
               f"bandwidth {retuned.bw_hz / 1e6:6.2f} MHz, {'stable' if retuned.stable else 'UNSTABLE'}",
               file=sys.stderr)
 
+    write_points(stage.workdir / "temperature_points.csv", "temp_c", held_points)
     retuned = [figures[f"retuned_bw_{label(temp)}_mhz"] for temp in TEMPERATURES_C]
     stable = all(figures[f"retuned_stable_{label(temp)}"] for temp in TEMPERATURES_C)
     report(**figures, retuned_bw_min_mhz=min(retuned), retuned_bw_max_mhz=max(retuned),

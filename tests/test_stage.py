@@ -62,3 +62,15 @@ def test_failed_trim_ends_the_bench(corner, monkeypatch, capsys):
         Stage("ac60").trim(60e6)
     assert stop.value.code == 1
     assert "sweeps = " in capsys.readouterr().out
+
+
+def test_deck_loads_each_output_by_default(corner):
+    deck = Stage("ac60").deck(0.3, 0.6, "op")
+    assert "cloadp outp 0 2e-13" in deck
+    assert "cloadn outn 0 2e-13" in deck
+
+
+def test_deck_without_load(corner):
+    deck = Stage("touchstone").deck(0.3, 0.6, "op", load=0)
+    assert "cloadp" not in deck and "cloadn" not in deck
+    assert "cloadp outp 0 1e-13" in Stage("touchstone").deck(0.3, 0.6, "op", load=1e-13)
