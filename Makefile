@@ -10,9 +10,9 @@ CELLS := lna tank_core follower bias qctl
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 DEPS := build/.deps
 
-.PHONY: all deps netlists test main signoff blocks plots clean
+.PHONY: all deps netlists model test main signoff blocks plots clean
 
-all: netlists
+all: netlists model
 
 deps: $(DEPS)
 
@@ -29,15 +29,24 @@ build/netlists/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/netlists --tcl 'set undo_type memory' $<
 	test -s $@
 
+# the resonator model, compiled by OpenVAF for ngspice
+MODEL := build/model/resonator.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/resonator.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # the 60 MHz setting at typical: f0, bandwidth, gain, rejection, then power
-main: $(DEPS) netlists layout
+main: $(DEPS) netlists layout model
 	signoff sim signoff/resonator.toml ac60 --corner tt
 	signoff sim signoff/resonator.toml power --corner tt
 
-signoff: $(DEPS) netlists layout
+signoff: $(DEPS) netlists layout model
 	signoff run signoff/resonator.toml
 	signoff run signoff/core.toml
 
@@ -53,14 +62,25 @@ blocks: netlists
 	cd build/blocks && ngspice -b ../../benches/varactor_cv.sp > varactor_cv.log 2>&1
 	grep -E '^(setting|cv_shift_pct)' build/blocks/varactor_cv.log
 
-# datasheet plots at typical, with the extracted core; the PNGs in doc/ are made by this target
-plots: $(DEPS) netlists layout
-	signoff sim signoff/resonator.toml ac60 --corner tt
-	signoff sim signoff/resonator.toml ring30 --corner tt
-	PYTHONPATH=. $(PYTHON) tools/plot_response.py response build/signoff/resonator.sim.ac60/spec/ac60/tt doc/response_60mhz.png \
-	  --note "extracted core, tt 1.2 V 27 C: make plots (signoff sim ac60, last sweep)"
-	PYTHONPATH=. $(PYTHON) tools/plot_response.py ringing build/signoff/resonator.sim.ring30/spec/ring30/tt doc/ringing_30mhz.png \
+# datasheet plots with the extracted core; the PNGs in doc/ are made by this target
+SHEET := build/sheetplots
+
+plots: $(DEPS) netlists layout model
+	signoff sim signoff/resonator.toml ac60 --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out $(SHEET)/ac60
+	signoff sim signoff/resonator.toml ring30 supply --corner tt --samples 0 -j 2 --out $(SHEET)/tt
+	signoff sim benches/offline.toml temperature --corner tt --samples 0 -j 2 --out $(SHEET)/temperature
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py response doc/response_60mhz.png \
+	  $(SHEET)/ac60/spec/ac60/tt $(SHEET)/ac60/spec/ac60/slow_cold $(SHEET)/ac60/spec/ac60/fast_hot \
+	  --note "extracted core: make plots (signoff sim ac60 at tt, slow_cold, fast_hot, last sweep of each)"
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py ringing doc/ringing_30mhz.png $(SHEET)/tt/spec/ring30/tt \
 	  --note "extracted core, tt 1.2 V 27 C: make plots (signoff sim ring30)"
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py drift doc/drift.png \
+	  --supply $(SHEET)/tt/spec/supply/tt/supply_points.csv \
+	  --temperature $(SHEET)/temperature/spec/temperature/tt/temperature_points.csv \
+	  --note "extracted core, controls of the 60 MHz setting at tt 1.2 V 27 C: make plots (signoff sim supply; offline temperature)"
+	signoff sim signoff/resonator.toml model --corner tt --samples 0 -j 2 --out $(SHEET)/model
+	PYTHONPATH=. $(PYTHON) tools/plot_response.py model doc/model_response.png $(SHEET)/model/spec/model/tt \
+	  --note "model and extracted core, tt 1.2 V 27 C: make plots (signoff sim model)"
 
 # drawn tank_core: Magic in batch writes build/layout, KLayout renders the committed PNG
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -98,7 +118,7 @@ MISMATCH_SAMPLES := 30
 # Two corners run at a time with -j 2 each, so at most four ngspice processes run. A failed
 # signoff run must not stop the recipe, because the table has to show it. The table step
 # then fails the target when any run failed or any figure missed its limit.
-crossings: $(DEPS) netlists layout
+crossings: $(DEPS) netlists layout model
 	rm -rf build/crossings/corners
 	mkdir -p build/crossings/corners
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P 2 -I CORNER sh -c \
@@ -106,7 +126,7 @@ crossings: $(DEPS) netlists layout
 	PYTHONPATH=. $(PYTHON) tools/crossings_table.py build/crossings/corners $(CROSSING_CORNERS) --output doc/crossings.rst
 
 # ac60 at tt with fixed-seed samples, judged by the table step as above
-mismatch: $(DEPS) netlists layout
+mismatch: $(DEPS) netlists layout model
 	rm -rf build/crossings/mismatch build/crossings/mismatch.out
 	mkdir -p build/crossings
 	signoff sim benches/offline.toml ac60 --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/crossings/mismatch > build/crossings/mismatch.out 2>&1 || true
@@ -115,17 +135,45 @@ mismatch: $(DEPS) netlists layout
 # Q over temperature at tt and 1.2 V, outside CI: the 27 C setting held, then retuned for 3.6 GHz
 .PHONY: temperature
 
-temperature: $(DEPS) netlists layout
+temperature: $(DEPS) netlists layout model
 	rm -rf build/temperature
 	signoff sim benches/offline.toml temperature --corner tt --samples 0 --out build/temperature
 	grep -E ' C |_v = ' build/temperature/spec/temperature/tt/command.log
 
-# Two-tone IM3 and IIP3 of the 60 MHz setting at tt, outside CI. The figures are printed even
-# when the bench fails, and the bench's status is passed on.
+# Two-tone IM3 and IIP3 of the 60 MHz setting at tt, outside CI, on the transistors and on the
+# model, side by side. The figures are printed even when a bench fails, and the status is passed on.
 .PHONY: twotone
 
-twotone: $(DEPS) netlists layout
+twotone: $(DEPS) netlists layout model
 	signoff sim benches/offline.toml twotone --corner tt --samples 0 -j 2 --out build/twotone/sim; \
 	status=$$?; \
 	grep -E '^[a-z0-9_]+ = ' build/twotone/sim/spec/twotone/tt/command.log || status=1; \
+	signoff sim signoff/resonator.toml model --corner tt --samples 0 -j 2 --out build/twotone/model || status=1; \
+	PYTHONPATH=. $(PYTHON) tools/iip3_compare.py build/twotone/sim/spec/twotone/tt/command.log \
+	  build/twotone/model/spec/model/tt/command.log || status=1; \
 	exit $$status
+
+# Two-port parameters of the 60 MHz setting at tt as a Touchstone file, outside CI. The mixer load
+# is left out of the network, and the bench fails when the file's gain into it misses ac60's.
+.PHONY: touchstone
+
+touchstone: $(DEPS) netlists layout model
+	signoff sim benches/offline.toml touchstone --corner tt --samples 0 -j 2 --out $(SHEET)/touchstone
+	grep -E '^gain at |^[a-z0-9_]+ = ' $(SHEET)/touchstone/spec/touchstone/tt/command.log
+	cp $(SHEET)/touchstone/spec/touchstone/tt/stage_60mhz_tt.s2p build/stage_60mhz_tt.s2p
+
+# Calibration curves at the CI corners, outside CI: f0 against V_tune with vq held, bandwidth
+# against vq with f0 held, and the onset of oscillation. Two corners run at a time with -j 2 each,
+# and a failed run must not stop the recipe, because the page has to show it. The page step then
+# fails the target when any run failed.
+CALIBRATION_CORNERS := tt slow_cold fast_hot
+
+.PHONY: calibration
+
+calibration: $(DEPS) netlists layout model
+	rm -rf build/calibration
+	mkdir -p build/calibration
+	printf '%s\n' $(CALIBRATION_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	  'signoff sim benches/offline.toml tuning qsweep --corner CORNER --samples 0 -j 2 --out build/calibration/CORNER > build/calibration/CORNER.out 2>&1 || true'
+	PYTHONPATH=. $(PYTHON) tools/plot_calibration.py build/calibration $(CALIBRATION_CORNERS) \
+	  --tuning doc/tuning_f0.png --bandwidth doc/bandwidth_vq.png --output doc/calibration.rst

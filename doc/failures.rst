@@ -213,3 +213,37 @@ there, and the same setting converges with a 1 Tohm shunt from every node
 to ground (``.option rshunt=1e12``, 1 pS a node), which the stage decks now
 carry. The operating-point check on supply and control currents still runs
 after it.
+
+Model IIP3 optimistic
+---------------------
+
+The first model read an IIP3 of -22.9 dBm at 2 MHz spacing and -22.4 dBm at
+10 MHz (``signoff sim signoff/resonator.toml model --corner tt``, extracted
+core), 2.2 to 2.6 dB above the transistors' -25.5 and -25.1 dBm at -50 dBm
+per tone (``make twotone``). Its parameters were right at small signal: the
+untrimmed model landed at 3.598 GHz and 60.0 MHz and its gain within 0.13 dB
+of the transistors'. We made three attempts.
+
+1. The vtune node in the model, with its 10 kohm drive and the 20 pF that
+   the bypass and the well put on it, so that the varactors' even-order
+   charge beats there as it does in the stage: -23.5 and -23.2 dBm.
+2. A two-tone of the core alone, with the tank nodes driven at the swing of
+   -45 dBm tones and vtune held, gave 0.101 uA of IM3 current at -56 degrees
+   from the tones. The model's core gave 0.072 uA, almost all of it from the
+   pair, because its tanh fit of the varactors' C-V over +-0.2 V put the
+   curvature at the setting at -12 pF/V^2 per half. The setting sits near
+   the C-V's inflection, and a local fit over +-0.1 V gives -37 pF/V^2. The
+   core's differential capacitance with the tail on, from AC runs at DC
+   offsets, bends by a further -1.2 pF/V^2 that the varactors do not explain
+   and that comes mostly from the pair's own capacitance. Together with its
+   conductance these AC runs predict 0.106 uA at -57 degrees, so the core's
+   IM3 is quasi-static.
+3. The model now takes the varactors' C-V as a polynomial about the setting
+   and the rest of the core's capacitance curve from the AC runs at DC
+   offsets: -25.4 and -25.1 dBm, within 0.4 dB of the transistors at every
+   spacing and level.
+
+With the pair taken from its conductance at 3.6 GHz instead of its DC
+transfer, the model reads 1.5 dB optimistic, so the LNA, the follower and
+the tank's common mode add about as much IM3 as the DC fit overstates the
+pair. The model keeps the DC transfer, which its block bench measures.

@@ -14,6 +14,7 @@ F0_TARGET_HZ = 3.6e9
 REJECT_HZ = 3.1e9
 SOURCE_OHM = 100.0
 LOAD_FARAD = 200e-15
+CONTROL_OHM = 10e3
 CONTROL_MARGIN = 0.05
 
 # designed supply current at typical is about 10.5 mA
@@ -72,9 +73,16 @@ class Stage:
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, setting, q, control, vdd=None, source="ac", options="", source_temp=""):
-        """Deck text: the stage with V_tune = V(supply) - setting and vq = q, both through 10 kohm."""
+    def deck(self, setting, q, control, vdd=None, source="ac", options="", source_temp="", load=LOAD_FARAD):
+        """Deck text: the stage with V_tune = V(supply) - setting and vq = q, both through 10 kohm.
+
+        ``load`` is the capacitor on each output pin; zero leaves both out.
+        """
         vdd = self.vdd if vdd is None else vdd
+        if load:
+            mixer = f"cloadp outp 0 {load}\ncloadn outn 0 {load}"
+        else:
+            mixer = "* none"
         if source == "ac":
             drive = "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac 0.5 180"
         else:
@@ -101,9 +109,9 @@ lpkg pkg vdd 1n
 
 * controls through 10 kohm, the tune setting held against the supply
 vtune_set supply tune_drive {setting}
-rtune tune_drive vtune 10k
+rtune tune_drive vtune {CONTROL_OHM / 1e3:g}k
 vq_set q_drive 0 {q}
-rq q_drive vq 10k
+rq q_drive vq {CONTROL_OHM / 1e3:g}k
 
 * 100 ohm differential source
 {drive}
@@ -113,8 +121,7 @@ rsrcn srcn inn {SOURCE_OHM / 2} {source_temp}
 xdut inp inn outp outn vtune vq vdd 0 resonator
 
 * mixer input
-cloadp outp 0 {LOAD_FARAD}
-cloadn outn 0 {LOAD_FARAD}
+{mixer}
 
 .control
 {control}
