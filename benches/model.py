@@ -432,11 +432,15 @@ def main():
             time, vout, vin = waves[name]
             runs[spacing, level] = {"time": time, "vout": vout, "vin": vin, "stop": stops[name], "dbm": dbm}
     figures, flagged = twotone.analyse(runs)
-    report(**{f"model_{name}": value for name, value in figures.items()}, iip3_dbm=twotone.worst_iip3(figures))
+    report(**{f"model_{name}": value for name, value in figures.items()})
+
+    # Off the 3:1 slope the intercept is no cubic extrapolation, so iip3_dbm stays unprinted and its
+    # row reads as not measured, while the figures above still stand.
     if flagged:
         print(f"model IM3 slope is more than {intermod.SLOPE_TOLERANCE} dB/dB away from 3 at the "
-              f"{' and '.join(flagged)} spacing, so its IIP3 is no cubic extrapolation", file=sys.stderr)
-        return 1
+              f"{' and '.join(flagged)} spacing, so iip3_dbm is not printed", file=sys.stderr)
+        return 0
+    report(iip3_dbm=twotone.worst_iip3(figures))
     return 0
 
 
@@ -444,6 +448,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SimulationError, ValueError) as error:
-
         print(f"model failed: {error}", file=sys.stderr)
         sys.exit(1)

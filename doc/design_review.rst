@@ -69,8 +69,12 @@ temperature, linearity, layout and the model.
        the trim and later sits in the drawn cell.
      - major
      - The tank cascode in ``lna`` given a quarter of its fingers instead.
-     - Nothing yet. The fault comes with the model, which it must move.
-       Listed in ``signoff/pending``.
+     - ``tests/faults/lna_cascode_quarter.patch`` (C1 and C2 at 3 um, one
+       finger), a ``[[fault]]`` that fails gain through ``ac60`` in CI. The
+       ``model`` bench on a patched copy at tt printed an LNA transconductance
+       of 1.340 mS against 4.938 mS as built, and a transistor gain of
+       3.30 dB against 14.63 dB (``signoff sim signoff/resonator.toml model
+       --corner tt`` on each, extracted core, 2026-12-20, outside CI).
    * - 7
      - ring30's late window holds about 21 uV and the coupling capacitors'
        drift adds 6 to 13 % to a peak-to-peak reading.
@@ -94,8 +98,12 @@ temperature, linearity, layout and the model.
      - Large-signal block benches of the pair, the LNA and the follower, and
        the model bench compares the -40 dBm tone gain with the small-signal
        gain.
-     - Nothing yet. Comes with the ``model`` bench, listed in
-       ``signoff/pending``.
+     - The ``model`` bench at every corner in CI: the pair's DC transfer to
+       200 mV at the setting's tail, the follower's DC transfer, and the
+       transistors' -40 dBm tone gain against their small-signal gain
+       (``compression_db``), beside the model's. The LNA's own compression
+       has no block bench. The model leaves it out, and the IIP3
+       comparison under finding 14 bounds what it can add.
    * - 10
      - CPU time with the extracted core, one device per varactor finger.
      - minor
@@ -144,10 +152,13 @@ temperature, linearity, layout and the model.
        the pair misses the varactors' C-V curve.
      - major
      - The two-tone runs at 2 and 10 MHz spacing separate the mechanisms
-       on the transistors. The model and its two-tone come in the next
-       step.
-     - ``make twotone`` for the transistors. The model side is listed as
-       ``model`` in ``signoff/pending``.
+       on the transistors. The model keeps the C-V curve in its charge,
+       and its two-tone is printed beside the transistors'.
+     - The ``model`` bench's two-tone at tt in CI (row iip3), and ``make
+       twotone``, which runs it beside the transistors' and prints the
+       difference. The mechanism the first model missed was the curvature
+       of the core's capacitance at the setting (design failures, "Model
+       IIP3 optimistic").
    * - 15
      - The drawn core can't be checked with an ``isolbox`` in its
        schematic, and the kit's deep n-well generator alone fails nmosi.b

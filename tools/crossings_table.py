@@ -8,8 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools.offline_runs import (RunError, bench_log, core_words, list_table, netlist_of_runs, paragraph,
-                                read_corners, read_limits, read_run, worst)
+from tools.offline_runs import (RunError, bench_log, core_words, failed_runs_section, list_table, netlist_of_runs,
+                                paragraph, read_corners, read_limits, read_run, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -208,14 +208,7 @@ def render(crossings, config):
         limits = "its limit" if len(missed) == 1 else "their limits"
         lines += paragraph(f"{counted(len(missed), 'figure')} missed {limits}, and {counted(len(failed), 'run')} failed.")
 
-    lines += ["Failed runs", "-----------", ""]
-    if failed:
-        for run in failed:
-            sweeps = f", after {run.sweeps} sweeps" if run.sweeps is not None else ""
-            lines.append(f"- ``{run.bench}`` at ``{run.label}``{sweeps}: {run.reason}")
-        lines.append("")
-    else:
-        lines += paragraph("None. Every run gave all of its figures.")
+    lines += failed_runs_section(failed)
 
     lines += ["Settings found by the trim", "--------------------------", ""]
     lines += paragraph(

@@ -275,3 +275,16 @@ def list_table(headings, rows):
         lines.append(f"   * - {row[0]}".rstrip())
         lines.extend(f"     - {entry}".rstrip() for entry in row[1:])
     return lines
+
+
+def failed_runs_section(failed):
+    """The 'Failed runs' section of a generated page, one item a run."""
+    lines = ["Failed runs", "-----------", ""]
+    if failed:
+        for run in failed:
+            sweeps = f", after {run.sweeps} sweeps" if run.sweeps is not None else ""
+            lines.append(f"- ``{run.bench}`` at ``{run.label}``{sweeps}: {run.reason}")
+        lines.append("")
+    else:
+        lines += paragraph("None. Every run gave all of its figures.")
+    return lines

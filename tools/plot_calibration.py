@@ -15,8 +15,8 @@ from matplotlib.lines import Line2D
 
 from qbpf.calibration import PointsError, read_points
 from tools.crossings_table import counted, passives
-from tools.offline_runs import (RunError, core_netlist, list_table, netlist_of_runs, paragraph, read_corners,
-                                read_run, run_folder)
+from tools.offline_runs import (RunError, core_netlist, failed_runs_section, list_table, netlist_of_runs, paragraph,
+                                read_corners, read_run, run_folder)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -291,15 +291,7 @@ def render(calibration, known):
         lines += corner_table(corner)
         lines.append("")
 
-    lines += ["Failed runs", "-----------", ""]
-    failed = calibration.failed()
-    if failed:
-        for run in failed:
-            sweeps = f", after {run.sweeps} sweeps" if run.sweeps is not None else ""
-            lines.append(f"- ``{run.bench}`` at ``{run.label}``{sweeps}: {run.reason}")
-        lines.append("")
-    else:
-        lines += paragraph("None. Every run gave all of its figures.")
+    lines += failed_runs_section(calibration.failed())
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
