@@ -247,3 +247,12 @@ With the pair taken from its conductance at 3.6 GHz instead of its DC
 transfer, the model reads 1.5 dB optimistic, so the LNA, the follower and
 the tank's common mode add about as much IM3 as the DC fit overstates the
 pair. The model keeps the DC transfer, which its block bench measures.
+
+The planted cascode fault found the same failure again at slow_cold. On the
+patched copy the trim's third point put vq at the top of its range, as it
+does on the stage as built, and there the operating point failed every
+stepping method and ended the bench before gain could be judged. A junction
+gmin of 100 pS instead of 1 pS (``.option gmin=1e-10``) converges at that
+point, and ac60 at the three corners of the stage as built gave the same
+figures with it to 0.01 % (``signoff sim signoff/resonator.toml ac60``,
+extracted core).

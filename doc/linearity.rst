@@ -64,3 +64,49 @@ dominates. Replacing the varactors with linear capacitors gave -24.2 dBm
 their share came from the beat of their even-order charge on vtune, which is
 why the stage now has a 19 pF bypass from vtune to VDD. The steps that led
 here are in the design failures, under "IIP3 short of the stretch figure".
+
+The model against the transistors
+---------------------------------
+
+``make twotone`` then runs the ``model`` bench at tt, which trims the
+Verilog-A model to the same setting and drives it with the same tones, and
+prints both sets of figures side by side. The model's parameters come from
+block benches of the same corner (``doc/datasheet.rst``, section Model). The
+run of 2026-12-20 (extracted core for the transistors and for the model's
+block benches) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing
+     - Level per tone
+     - IIP3, transistors
+     - IIP3, model
+     - Model less transistors
+   * - 2 MHz
+     - -50 dBm
+     - -25.49 dBm
+     - -25.38 dBm
+     - +0.12 dB
+   * - 2 MHz
+     - -45 dBm
+     - -25.32 dBm
+     - -25.11 dBm
+     - +0.21 dB
+   * - 10 MHz
+     - -50 dBm
+     - -25.08 dBm
+     - -25.10 dBm
+     - -0.02 dB
+   * - 10 MHz
+     - -45 dBm
+     - -24.95 dBm
+     - -24.75 dBm
+     - +0.21 dB
+
+The model's IM3 slopes are 2.87 dB/dB at 2 MHz and 2.84 dB/dB at 10 MHz.
+Its worst figure, -25.4 dBm, is what the stretch row judges, and it misses
+-25 dBm by 0.4 dB. The first model read 2.2 to 2.6 dB optimistic, because its
+C-V fit missed the curvature of the core's capacitance at the setting. The
+design failures, under "Model IIP3 optimistic", give the steps that found it.
+

@@ -99,8 +99,9 @@ class Stage:
 .nodeset v(vtune)={vdd - setting:.6g} v(vq)={q}
 
 * With both controls at the top of their ranges at ss, 1.08 V, -40 C the operating point failed
-* every stepping method. 1 Tohm from each node to ground (1 pS) lets it converge.
-.option rshunt=1e12
+* every stepping method. 1 Tohm from each node to ground (1 pS) lets it converge. At slow_cold with
+* vq at the top and a weak tank cascode it still failed, and a junction gmin of 100 pS lets it converge.
+.option rshunt=1e12 gmin=1e-10
 
 * supply through the package
 vsup supply 0 {vdd}
