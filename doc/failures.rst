@@ -255,4 +255,10 @@ stepping method and ended the bench before gain could be judged. A junction
 gmin of 100 pS instead of 1 pS (``.option gmin=1e-10``) converges at that
 point, and ac60 at the three corners of the stage as built gave the same
 figures with it to 0.01 % (``signoff sim signoff/resonator.toml ac60``,
-extracted core).
+extracted core). Set in every deck, though, it lost the operating point of
+``tune`` at tt with V_tune at 5 % of VDD and vq at 0.87 V, where 1 pS
+converges (the CI run of that change). A stage run whose operating point
+fails is now run once more with 100 pS, and fails if that fails too. The
+fault's ac60 then reads -0.06 dB of gain at slow_cold, through one such
+second run, and ``tune`` at the three corners gave its figures of the sign-off
+run without one.

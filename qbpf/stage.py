@@ -36,6 +36,13 @@ SWEEP_STOP_HZ = 4.4e9
 
 OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
+CONVERGENCE = ".option rshunt=1e12"
+
+# Some settings near the top of vq lose the operating point with either junction gmin, 1 pS or
+# 100 pS, but not with both: a run that fails its operating point is run once more with 100 pS.
+CONVERGENCE_RETRY = ".option rshunt=1e12 gmin=1e-10"
+OPERATING_POINT_FAILED = "The operating point could not be simulated"
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -99,9 +106,8 @@ class Stage:
 .nodeset v(vtune)={vdd - setting:.6g} v(vq)={q}
 
 * With both controls at the top of their ranges at ss, 1.08 V, -40 C the operating point failed
-* every stepping method. 1 Tohm from each node to ground (1 pS) lets it converge. At slow_cold with
-* vq at the top and a weak tank cascode it still failed, and a junction gmin of 100 pS lets it converge.
-.option rshunt=1e12 gmin=1e-10
+* every stepping method. 1 Tohm from each node to ground (1 pS) lets it converge.
+{CONVERGENCE}
 
 * supply through the package
 vsup supply 0 {vdd}
@@ -132,7 +138,15 @@ xdut inp inn outp outn vtune vq vdd 0 resonator
 
     def run(self, deck_text, name):
         self.runs += 1
-        return run_ngspice(deck_text, self.workdir, f"{name}_{self.runs:03d}")
+        label = f"{name}_{self.runs:03d}"
+        try:
+            return run_ngspice(deck_text, self.workdir, label)
+        except SimulationError:
+            log_path = self.workdir / f"{label}.log"
+            if CONVERGENCE not in deck_text or OPERATING_POINT_FAILED not in log_path.read_text():
+                raise
+        print(f"{label}: operating point failed, run again with a junction gmin of 100 pS", file=sys.stderr)
+        return run_ngspice(deck_text.replace(CONVERGENCE, CONVERGENCE_RETRY, 1), self.workdir, f"{label}_retry")
 
     def check_operating_point(self, log_text):
         """Refuse an operating point with too little supply current or with current into a control pin.

@@ -74,3 +74,49 @@ def test_deck_without_load(corner):
     deck = Stage("touchstone").deck(0.3, 0.6, "op", load=0)
     assert "cloadp" not in deck and "cloadn" not in deck
     assert "cloadp outp 0 1e-13" in Stage("touchstone").deck(0.3, 0.6, "op", load=1e-13)
+
+
+def fake_ngspice(outcomes, calls):
+    """A stand-in for run_ngspice that writes each log and fails where ``outcomes`` says so."""
+
+    def run(deck_text, workdir, name):
+        calls.append((name, deck_text))
+        log = outcomes[len(calls) - 1]
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / f"{name}.log").write_text(log)
+        if log.startswith("Error"):
+            raise SimulationError(f"{name}: ngspice exited with code 1")
+        return log
+
+    return run
+
+
+def test_lost_operating_point_is_run_again_with_more_gmin(corner, monkeypatch):
+    calls = []
+    failed = "Error: The operating point could not be simulated successfully."
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, "isup = 0.01"], calls))
+    stage = Stage("ac60")
+
+    assert stage.run(stage.deck(0.3, 0.6, "op"), "ac") == "isup = 0.01"
+    assert [name for name, _ in calls] == ["ac_001", "ac_001_retry"]
+    assert "gmin=1e-10" not in calls[0][1]
+    assert ".option rshunt=1e12 gmin=1e-10" in calls[1][1]
+
+
+def test_other_failures_are_not_run_again(corner, monkeypatch):
+    calls = []
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice(["Error: no such vector h", "isup = 0.01"], calls))
+    stage = Stage("ac60")
+    with pytest.raises(SimulationError):
+        stage.run(stage.deck(0.3, 0.6, "op"), "ac")
+    assert len(calls) == 1
+
+
+def test_a_second_lost_operating_point_fails(corner, monkeypatch):
+    calls = []
+    failed = "Error: The operating point could not be simulated successfully."
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, failed], calls))
+    stage = Stage("ac60")
+    with pytest.raises(SimulationError):
+        stage.run(stage.deck(0.3, 0.6, "op"), "ac")
+    assert len(calls) == 2

@@ -34,7 +34,7 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 | `make calibration` | tuning curve with vq held, and bandwidth against vq with f0 held at 3.6 GHz up to the onset of oscillation, at tt, slow_cold and fast_hot | tuning slope -3.34, -4.53 and -2.37 GHz/V at the 60 MHz setting; oscillation 41 to 46 mV of vq above it (`doc/calibration.rst`) |
 | `make plots` | ac60 at three corners, ring30, supply and model at tt, temperature at tt | the PNGs in `doc/` that the datasheet shows; f0 drift -1.96 MHz/K and +12.4 MHz/V with the controls held |
 | `make touchstone` | the two-port parameters of the 60 MHz setting at tt, 2.9 to 4.4 GHz | `build/stage_60mhz_tt.s2p` (not committed), checked against ac60's gain |
-| `make twotone` | two tones 10 MHz and 2 MHz apart at -50 and -45 dBm per tone, at tt, on the transistors and then on the model (`model` bench), side by side | TWOTONE_RESULT |
+| `make twotone` | two tones 10 MHz and 2 MHz apart at -50 and -45 dBm per tone, at tt, on the transistors and then on the model (`model` bench), side by side | IIP3 -24.95 to -25.49 dBm on the transistors and -24.75 to -25.38 dBm on the model, at most 0.21 dB apart, IM3 slopes 2.8 to 2.9 (`doc/linearity.rst`) |
 | `make crossings` | ac60, tune and startup at ss with bcs passives and 1.08 V, -40 C; ff with wcs at 1.08 V and 1.32 V, 85 C; ss with wcs at 1.08 V, 85 C; sf and fs at 1.2 V, 27 C | every row met, highest f0 down to 3.821 GHz (ff with wcs, 1.32 V) and lowest f0 up to 3.307 GHz (ss with bcs) (`doc/crossings.rst`) |
 | `make mismatch` | ac60 with 30 fixed-seed samples at tt | every sample trimmed and within its limits (`doc/mismatch.rst`) |
 | `make varactor-rf` | the tank's loss at 3.6 GHz with and without the kit's `rfmode=1` on the varactors (schematic, tt) | 8.90 and 23.72 mS per half, see below |
@@ -43,7 +43,7 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 
 - The kit's `rfmode=1` adds the MOS gate, bulk and junction resistances that the signed-off runs leave out. On the varactors it raises the tank's loss from 8.90 to 23.72 mS per half (schematic, one instance of 76 fingers, `make varactor-rf`) and by 4.9 mS per half on the extracted netlist, one device a finger (an exploration run). Almost all of it is the model's fixed gate-contact term of 40 ohm an instance. The distributed gate resistance of our 5 um fingers, contacted at both ends, adds only 0.4 mS. If the fixed term were real for every finger, the Q control would have to cancel about half as much loss again, and we have not checked that its range covers that. This needs the kit's documentation on that term before tape-out.
 - The noise figure is 13.1 dB at tt and 14.5 dB at slow_cold (sign-off run, extracted core), past its 12 dB stretch figure, because 3 dB of gain went to IIP3 (design failures, "IIP3 short of the stretch figure").
-- OPEN_IIP3
+- IIP3 is -25.4 dBm on the model at tt, 0.4 dB short of the -25 dBm stretch figure, and the transistors agree within 0.21 dB (`make twotone`). More IIP3 would cost gain and noise figure, as the noise figure above shows.
 
 ## Setting up and running
 
