@@ -58,7 +58,161 @@ drawn core.
 Results
 -------
 
-RESULTS
+The table comes from ``signoff run signoff/resonator.toml`` as ``.ci/run``
+ran it in a fresh clone of commit f5a90b7 on 2026-12-20. Every figure is on
+the transistors of all five leaves, with ``tank_core`` extracted from its
+layout (capacitance only) and the other four as schematics with estimated
+wire loads, except the model rows, which compare the Verilog-A model with
+those transistors. signoff's own table calls the figures "on the schematic"
+because four of the five leaves are schematics. Rows with one value hold at
+tt alone, as the specification states them, and the mismatch rows hold in 8
+fixed-seed samples at tt. Every binding row is met. Both stretch rows are
+missed, and ``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - Lowest f0 with 60 MHz settable
+     - at most 3.45 GHz
+     - 3.207 GHz
+     - 3.160 GHz
+     - 3.253 GHz
+     - ``tune``
+   * - Highest f0 with 60 MHz settable
+     - at least 3.75 GHz
+     - 3.991 GHz
+     - 3.867 GHz
+     - 4.090 GHz
+     - ``tune``
+   * - f0 at the 60 MHz setting
+     - 3.598 to 3.602 GHz
+     - 3.6000 GHz
+     - 3.6001 GHz
+     - 3.6003 GHz
+     - ``ac60``
+   * - -3 dB bandwidth at that setting
+     - 59 to 61 MHz
+     - 60.08 MHz
+     - 60.03 MHz
+     - 60.00 MHz
+     - ``ac60``
+   * - Gain, input pins to mixer load
+     - at least 8 dB
+     - 14.63 dB
+     - 11.32 dB
+     - 17.02 dB
+     - ``ac60``
+   * - Gain at f0 less gain at 3.1 GHz
+     - at least 22 dB
+     - 28.33 dB
+     - 27.73 dB
+     - 28.47 dB
+     - ``ac60``
+   * - Bandwidth over 1.08 to 1.32 V, controls held
+     - 45 to 80 MHz
+     - 56.71 to 60.08 MHz
+     -
+     -
+     - ``supply``
+   * - f0 distance from 3.6 GHz over 1.08 to 1.32 V
+     - at most 15 MHz
+     - 1.62 MHz
+     -
+     -
+     - ``supply``
+   * - Bandwidth at the 30 MHz setting
+     - 29 to 31 MHz
+     - 29.77 MHz
+     - 29.90 MHz
+     - 30.13 MHz
+     - ``ring30``
+   * - Ringing, late over early envelope after a step
+     - at most 0.5
+     - 0.024
+     - 0.024
+     - 0.023
+     - ``ring30``
+   * - Power at the 60 MHz setting
+     - at most 20 mW
+     - 12.34 mW
+     -
+     -
+     - ``power``
+   * - Tone gain at 3.6 GHz, -40 dBm, transient
+     - at least 8 dB
+     - 14.17 dB
+     - 10.91 dB
+     - 16.61 dB
+     - ``function``
+   * - 3.6 GHz tone over 3.1 GHz tone, transient
+     - at least 22 dB
+     - 27.57 dB
+     - 27.03 dB
+     - 27.82 dB
+     - ``function``
+   * - Gain in 8 mismatch samples
+     - at least 8 dB
+     - 14.22 to 14.83 dB
+     -
+     -
+     - ``ac60``
+   * - Rejection in 8 mismatch samples
+     - at least 22 dB
+     - 28.24 to 28.44 dB
+     -
+     -
+     - ``ac60``
+   * - Bias after 1 us and 100 us supply ramps, over forced-on
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - ``startup``
+   * - Bias start-up time after the 1 us ramp
+     - at most 3 us
+     - 1.39 us
+     - 1.51 us
+     - 1.25 us
+     - ``startup``
+   * - Start-up branch current over loop current
+     - at most 0.02
+     - 0.0019
+     - 0.0006
+     - 0.0027
+     - ``startup``
+   * - Model peak gain less transistors', magnitude
+     - at most 1 dB
+     - 0.13 dB
+     - 0.12 dB
+     - 0.11 dB
+     - ``model``
+   * - Noise figure at the 60 MHz setting (stretch)
+     - at most 12 dB
+     - 13.09 dB
+     - 14.52 dB
+     - 11.99 dB
+     - ``noise``
+   * - IIP3 on the model (stretch)
+     - at least -25 dBm
+     - -25.38 dBm
+     -
+     -
+     - ``model``
+
+In the same run, ac60 at tt printed a supply current of 10.28 mA at the
+60 MHz setting and an S11 of -39.3 dB. The drawn core's own run
+(``signoff run signoff/core.toml``) passed DRC, LVS and core_f0_top, the
+resonance of the extracted core with the lumped tank inductor at V_tune = 5 %
+of VDD, at 4.045, 3.918 and 4.142 GHz (at least 3.75 GHz). The core covers
+8858 um^2.
+
+.. image:: tank_core_layout.png
 
 Calibration
 -----------
@@ -157,7 +311,102 @@ the 60 MHz setting and its neighbourhood, not for the whole tuning range.
 
 .. image:: model_response.png
 
-MODEL
+The model bench runs at every corner in CI. Its parameters in the same
+sign-off run were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Block bench
+   * - LNA transconductance gm
+     - 4.938 mS
+     - 3.455 mS
+     - 6.392 mS
+     - LNA and input network, tank nodes held
+   * - Tank L, C (tail off), g_tank
+     - 1.017 nH, 1.924 pF, 4.32 mS
+     - 1.016 nH, 1.925 pF, 4.24 mS
+     - 1.017 nH, 1.922 pF, 4.36 mS
+     - stage with the tail off, LNA and follower divided out
+   * - Varactor C per half at the setting, slope
+     - 1.453 pF, 6.98 pF/V
+     - 1.229 pF, 9.12 pF/V
+     - 1.669 pF, 4.86 pF/V
+     - core with the tail off, driven from vtune
+   * - Rest of the core, c_x2
+     - -1.17 pF/V^2
+     - -1.94 pF/V^2
+     - -0.58 pF/V^2
+     - core at the tail, AC at DC offsets
+   * - Pair i_pair_max, v_pair (tanh)
+     - 0.867 mA, 0.241 V
+     - 0.676 mA, 0.191 V
+     - 1.024 mA, 0.281 V
+     - core at the tail, DC transfer to 200 mV
+   * - Tail current of the setting
+     - 1.390 mA
+     - 1.117 mA
+     - 1.621 mA
+     - the same
+   * - Follower gain a_f at 3.6 GHz
+     - 0.802
+     - 0.783
+     - 0.814
+     - follower into 200 fF
+   * - Capacitance on vtune, c_tune
+     - 20.0 pF
+     - 21.8 pF
+     - 18.2 pF
+     - bypass and isolated well at 2 MHz
+
+Before its trim, the model already lands within 2 MHz of 3.6 GHz and within
+2 MHz of 60 MHz at every corner. The trim then scales the pair's current by
+0.99 to 1.00 and moves V_tune by less than 0.6 mV. Its results against the
+transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Peak gain, model
+     - 14.76 dB
+     - 11.44 dB
+     - 17.13 dB
+   * - Peak gain, transistors
+     - 14.63 dB
+     - 11.32 dB
+     - 17.02 dB
+   * - Gain at the -40 dBm tone less small-signal gain, transistors
+     - -0.12 dB
+     - -0.14 dB
+     - -0.15 dB
+   * - The same, model
+     - -0.38 dB
+     - -0.30 dB
+     - -0.36 dB
+   * - IIP3, model, worst of both spacings and levels
+     - -25.38 dBm
+     -
+     -
+
+The transistors' IIP3 at tt, from ``make twotone`` (2026-12-20, extracted
+core), is -24.95 to -25.49 dBm, and the model reads at most 0.21 dB above it
+at any spacing or level (``doc/linearity.rst``). The model compresses a
+little more than the transistors at the -40 dBm tone, because its pair
+follows the DC transfer, whose curvature is 15 to 34 % above the pair's at
+3.6 GHz. Away from the band the model's response reads high (3.3 dB at
+3.1 GHz), because its gm and follower gain are those at 3.6 GHz.
+
+The planted cascode fault, which leaves the LNA's tank cascodes one finger
+of their four, moves the model's gm from 4.938 to 1.340 mS at tt and the
+transistors' gain from 14.63 to 3.30 dB (``doc/design_review.rst``).
 
 What 1.2 V changed
 ------------------

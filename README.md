@@ -18,7 +18,7 @@ The leaf cells are xschem schematics. The core, `tank_core` (the pair, its tail 
 
 The datasheet, `doc/datasheet.rst`, holds the results table of the last whole sign-off run, the pins and operating conditions, the figures that the SoC's calibration needs, the model, and what the 1.2 V supply changed. Each figure there names the run that made it and whether it comes from the model, the schematic or the extracted core.
 
-RESULTS_SUMMARY
+In the last whole run (`.ci/run` in a fresh clone of commit f5a90b7 on 2026-12-20, extracted core, every corner) every binding row is met and both configurations end in `SIGNOFF PASS`. The 60 MHz setting gives 14.6 dB of gain at tt and 11.3 dB at slow_cold, 27.7 dB of rejection at 3.1 GHz at worst, and the stage takes 12.3 mW at tt. The model's peak gain agrees with the transistors' within 0.13 dB at every corner. The two stretch rows are missed: the noise figure (14.5 dB at slow_cold against 12 dB) and IIP3 on the model (-25.4 dBm against -25 dBm). The whole `.ci/run` took 14 min 23 s of wall time on 8 cores.
 
 ![60 MHz setting at three corners](doc/response_60mhz.png)
 
