@@ -117,6 +117,19 @@ wrdata follower_dc.txt vout"""
     return freq, af, vin, vout
 
 
+def spot_values(stage, title, name, body, expressions):
+    """One AC value at 3.6 GHz for each expression, from a deck of many copies of a block."""
+    names = [f"y{index}" for index in range(len(expressions))]
+    lets = "\n".join(f"let {label} = {expression}" for label, expression in zip(names, expressions))
+    control = f"""op
+{SPOT}
+{lets}
+wrdata {name}.txt {' '.join(names)}"""
+    stage.run(block_deck(stage, title, "\n".join(body), control), name)
+    _, values = read_wrdata(stage.workdir / f"{name}.txt", names)
+    return np.array([value[1] for value in values])
+
+
 def cv_block(stage, setting):
     """C-V of one half's varactor, from the current into vtune, each point a copy of the core with the tail off."""
     voltages = np.linspace(setting - CV_HALF_SPAN_V, setting + CV_HALF_SPAN_V, CV_POINTS)
@@ -126,18 +139,10 @@ def cv_block(stage, setting):
             f"xcore{index} vdd vdd vt{index} 0 vdd 0 tank_core",
             f"vu{index} vdd vt{index} dc {voltage:.6g} ac 1",
         ]
-    names = [f"y{index}" for index in range(CV_POINTS)]
+
     # V(vt) moves by -1 in AC, and i(vu) flows into vt
-    lets = "\n".join(f"let y{index} = -i(vu{index})" for index in range(CV_POINTS))
-    control = f"""op
-{SPOT}
-{lets}
-wrdata cv.txt {' '.join(names)}"""
-    stage.run(block_deck(stage, "varactor C-V", "\n".join(lines), control), "cv")
-    _, values = read_wrdata(stage.workdir / "cv.txt", names)
-    omega = 2.0 * math.pi * F0_TARGET_HZ
-    c_half = np.array([0.5 * value[1].imag / omega for value in values])
-    return voltages, c_half
+    admittance = spot_values(stage, "varactor C-V", "cv", lines, [f"-i(vu{index})" for index in range(CV_POINTS)])
+    return voltages, 0.5 * admittance.imag / (2.0 * math.pi * F0_TARGET_HZ)
 
 
 def tune_block(stage, setting):
@@ -163,15 +168,8 @@ def core_block(stage, setting, itail_gate):
             f"vp{index} tp{index} vdd dc {voltage / 2:.6g} ac 0.5",
             f"vn{index} tn{index} vdd dc {-voltage / 2:.6g} ac -0.5",
         ]
-    names = [f"y{index}" for index in range(CORE_POINTS)]
-    lets = "\n".join(f"let y{index} = (i(vn{index}) - i(vp{index})) / 2" for index in range(CORE_POINTS))
-    control = f"""op
-{SPOT}
-{lets}
-wrdata core.txt {' '.join(names)}"""
-    stage.run(block_deck(stage, "core", "\n".join(lines), control), "core")
-    _, values = read_wrdata(stage.workdir / "core.txt", names)
-    admittance = np.array([value[1] for value in values])
+    expressions = [f"(i(vn{index}) - i(vp{index})) / 2" for index in range(CORE_POINTS)]
+    admittance = spot_values(stage, "core", "core", lines, expressions)
     return voltages, admittance.imag / (2.0 * math.pi * F0_TARGET_HZ), admittance.real
 
 
