@@ -4,14 +4,13 @@
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from qbpf import acfigures, intermod, modelfit, resonator_model, spectrum, twotone
-from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice
-from qbpf.stage import (CONTROL_OHM, F0_TARGET_HZ, LOAD_FARAD, OPERATING_POINT, ROOT, SOURCE_OHM, SWEEP_POINTS,
-                        SWEEP_START_HZ, SWEEP_STOP_HZ, Stage, control_range, report)
+from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice, run_transients
+from qbpf.stage import (AC_SOURCE, CONTROL_OHM, CONVERGENCE, F0_TARGET_HZ, LOAD_FARAD, OPERATING_POINT, ROOT,
+                        SOURCE_OHM, SWEEP_POINTS, SWEEP_START_HZ, SWEEP_STOP_HZ, Stage, control_range, report)
 from qbpf.trim import TrimError, trim
 
 BW_TARGET_HZ = 60e6
@@ -59,7 +58,7 @@ def block_deck(stage, title, body, control):
 .include {stage.netlist}
 .include {ROOT}/spice/inductor.sp
 .include {ROOT}/spice/resonator.sp
-.option rshunt=1e12
+{CONVERGENCE}
 
 vsup vdd 0 {stage.vdd}
 
@@ -81,8 +80,7 @@ def lna_block(stage):
 xfront inp inn tankp tankn ilna vdd 0 front_end
 vholdp tankp vdd 0
 vholdn tankn vdd 0
-vinp srcp 0 dc 0 ac 0.5
-vinn srcn 0 dc 0 ac 0.5 180
+{AC_SOURCE}
 rsrcp srcp inp {SOURCE_OHM / 2}
 rsrcn srcn inn {SOURCE_OHM / 2}"""
     control = f"""op
@@ -219,32 +217,29 @@ def same_grid(*freqs):
 class Model:
     """The compiled model between the stage's source and load, run in the bench's folder."""
 
-    def __init__(self, stage, parameters):
+    def __init__(self, stage):
         self.stage = stage
-        self.parameters = parameters
-        self.runs = 0
-
-    def _run(self, parameters, control, source, name, options=""):
-        self.runs += 1
-        text = resonator_model.deck(parameters, control, source, SOURCE_OHM, LOAD_FARAD, options)
-        return run_ngspice(text, self.stage.workdir, f"{name}_{self.runs:03d}")
+        self.sweeps = 0
 
     def sweep(self, parameters):
-        name = f"model_ac{self.runs + 1:03d}"
+        self.sweeps += 1
+        name = f"model_ac{self.sweeps:03d}"
         control = f"""{SWEEP}
 let h = v(outp,outn) / v(inp,inn)
 wrdata {name}.txt h"""
-        self._run(parameters, control, "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac 0.5 180", "model_ac")
+        text = resonator_model.deck(parameters, control, AC_SOURCE, SOURCE_OHM, LOAD_FARAD)
+        run_ngspice(text, self.stage.workdir, f"model_ac_{self.sweeps:03d}")
         freq, (h,) = read_wrdata(self.stage.workdir / f"{name}.txt", ["h"])
         return freq, h
 
-    def transient_deck(self, parameters, source, stop, step, name, options=""):
-        control = f"""tran {step} {stop} 0 {step}
+
+def transient_deck(parameters, source, stop, step, name, options=""):
+    """Deck text of a transient of the model that writes vout and vin to ``name.txt``."""
+    control = f"""tran {step} {stop} 0 {step}
 let vout = v(outp)-v(outn)
 let vin = v(inp)-v(inn)
 wrdata {name}.txt vout vin"""
-        self.runs += 1
-        return name, resonator_model.deck(parameters, control, source, SOURCE_OHM, LOAD_FARAD, options)
+    return resonator_model.deck(parameters, control, source, SOURCE_OHM, LOAD_FARAD, options)
 
 
 def tone_gain(time, vout, vin, stop):
@@ -258,18 +253,6 @@ def single_tone():
     side = intermod.source_emf(TONE_DBM, SOURCE_OHM) / 2.0
     return (f"vinp srcp 0 sin(0 {side} {F0_TARGET_HZ})\n"
             f"vinn srcn 0 sin(0 {-side} {F0_TARGET_HZ})")
-
-
-def run_decks(workdir, decks):
-    """Run named decks, PARALLEL_RUNS at a time; returns time, vout and vin of each."""
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {name: pool.submit(run_ngspice, text, workdir, name) for name, text in decks.items()}
-        waves = {}
-        for name, future in futures.items():
-            future.result()
-            time, (vout, vin) = read_wrdata(workdir / f"{name}.txt", ["vout", "vin"])
-            waves[name] = (time, vout, vin)
-    return waves
 
 
 def main():
@@ -354,7 +337,7 @@ def main():
     )
 
     # model trimmed to the same 60 MHz setting
-    model = Model(stage, measured)
+    model = Model(stage)
     tune_low, tune_high = control_range(stage.vdd)
     tune_range = (max(tune_low, result.tune - MODEL_TUNE_SPAN_V), min(tune_high, result.tune + MODEL_TUNE_SPAN_V))
 
@@ -382,8 +365,9 @@ def main():
     time, waves = stage.transient(result.tune, result.q, single_tone(), TONE_STOP_S, TONE_STEP_S,
                                   {"vout": "v(outp)-v(outn)", "vin": "v(inp)-v(inn)"})
     tone_db = tone_gain(time, waves["vout"], waves["vin"], TONE_STOP_S)
-    decks = dict([model.transient_deck(trimmed, single_tone(), TONE_STOP_S, TONE_STEP_S, "model_tone")])
-    model_time, model_vout, model_vin = run_decks(stage.workdir, decks)["model_tone"]
+    deck = transient_deck(trimmed, single_tone(), TONE_STOP_S, TONE_STEP_S, "model_tone")
+    waves = run_transients({"model_tone": deck}, stage.workdir, ["vout", "vin"], PARALLEL_RUNS)
+    model_time, (model_vout, model_vin) = waves["model_tone"]
     model_tone_db = tone_gain(model_time, model_vout, model_vin, TONE_STOP_S)
     model_small_signal_db = acfigures.gain_at(model_freq, model_h, F0_TARGET_HZ)
 
@@ -420,14 +404,13 @@ def main():
             name = f"model_{spacing}_{level}"
             stops[name] = twotone.stop_time(f1, f2)
             source = twotone.tone_source(f1, f2, dbm, SOURCE_OHM)
-            _, decks[name] = model.transient_deck(trimmed, source, stops[name], twotone.STEP_S, name,
-                                                  options=twotone.TIGHT)
-    waves = run_decks(stage.workdir, decks)
+            decks[name] = transient_deck(trimmed, source, stops[name], twotone.STEP_S, name, options=twotone.TIGHT)
+    waves = run_transients(decks, stage.workdir, ["vout", "vin"], PARALLEL_RUNS)
     runs = {}
     for spacing in twotone.SPACINGS_HZ:
         for level, dbm in twotone.LEVELS_DBM.items():
             name = f"model_{spacing}_{level}"
-            time, vout, vin = waves[name]
+            time, (vout, vin) = waves[name]
             runs[spacing, level] = {"time": time, "vout": vout, "vin": vin, "stop": stops[name], "dbm": dbm}
     figures, flagged = twotone.analyse(runs)
     report(**{f"model_{name}": value for name, value in figures.items()})

@@ -2,29 +2,13 @@
 """twotone: IM3 and IIP3 of the 60 MHz setting on the transistors, tones 10 MHz and 2 MHz apart."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from qbpf import acfigures, intermod, twotone
-from qbpf.spice import SimulationError, read_wrdata, run_ngspice
+from qbpf.spice import SimulationError, run_transients
 from qbpf.stage import F0_TARGET_HZ, OPERATING_POINT, SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
 PARALLEL_RUNS = 4
-
-
-def run_all(stage, runs):
-    """Start every transient, at most PARALLEL_RUNS at a time; a failed run cancels those not started."""
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {key: pool.submit(run_ngspice, run["deck"], stage.workdir, run["name"])
-                   for key, run in runs.items()}
-        try:
-            for key, future in futures.items():
-                stage.check_operating_point(future.result())
-                time, (vout, vin) = read_wrdata(stage.workdir / f"{runs[key]['name']}.txt", ["vout", "vin"])
-                runs[key].update(time=time, vout=vout, vin=vin)
-        except Exception:
-            pool.shutdown(cancel_futures=True)
-            raise
 
 
 def main():
@@ -46,7 +30,11 @@ wrdata {name}.txt vout vin"""
             source = twotone.tone_source(f1, f2, dbm, SOURCE_OHM)
             deck = stage.deck(result.tune, result.q, control, source=source, options=twotone.TIGHT)
             runs[spacing, level] = {"name": name, "deck": deck, "stop": stop, "dbm": dbm}
-    run_all(stage, runs)
+    waves = run_transients({run["name"]: run["deck"] for run in runs.values()}, stage.workdir, ["vout", "vin"],
+                           PARALLEL_RUNS, check=stage.check_operating_point)
+    for run in runs.values():
+        time, (vout, vin) = waves[run["name"]]
+        run.update(time=time, vout=vout, vin=vin)
 
     figures, flagged = twotone.analyse(runs)
 

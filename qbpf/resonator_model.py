@@ -3,7 +3,7 @@
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from qbpf.spice import SimulationError, run_ngspice
+from qbpf.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "resonator.osdi"
@@ -68,6 +68,3 @@ pre_osdi {OSDI}
 .end
 """
 
-
-def run(deck_text, workdir, name):
-    return run_ngspice(deck_text, workdir, name)

@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -144,3 +145,24 @@ def read_measures(log_text, names):
                 raise SimulationError(f"measure {name} is printed with different values {found}")
         values[name] = first
     return values
+
+
+def run_transients(decks, workdir, vectors, parallel, check=None):
+    """Run named decks, ``parallel`` at a time, and read the named vectors each one wrote to ``name.txt``.
+
+    ``check`` gets each log and may raise. A failed run cancels those not started. Returns a dict of
+    name to (time, [vectors]).
+    """
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {name: pool.submit(run_ngspice, text, workdir, name) for name, text in decks.items()}
+        waves = {}
+        try:
+            for name, future in futures.items():
+                log_text = future.result()
+                if check is not None:
+                    check(log_text)
+                waves[name] = read_wrdata(Path(workdir) / f"{name}.txt", vectors)
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return waves

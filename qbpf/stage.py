@@ -17,6 +17,9 @@ LOAD_FARAD = 200e-15
 CONTROL_OHM = 10e3
 CONTROL_MARGIN = 0.05
 
+# 1 V differential across the 100 ohm source
+AC_SOURCE = "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac 0.5 180"
+
 # designed supply current at typical is about 10.5 mA
 SUPPLY_CURRENT_FLOOR_A = 5e-3
 
@@ -90,10 +93,7 @@ class Stage:
             mixer = f"cloadp outp 0 {load}\ncloadn outn 0 {load}"
         else:
             mixer = "* none"
-        if source == "ac":
-            drive = "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac 0.5 180"
-        else:
-            drive = source
+        drive = AC_SOURCE if source == "ac" else source
         return f"""* {self.bench} at {vdd} V
 .include {self.header}
 .include {self.netlist}

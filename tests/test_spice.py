@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qbpf.spice import SimulationError, check_log, read_measures, read_wrdata, run_ngspice
+from qbpf.spice import SimulationError, check_log, read_measures, read_wrdata, run_ngspice, run_transients
 
 CASES = Path(__file__).parent / "cases"
 SINGLE_THREAD = {**os.environ, "OMP_NUM_THREADS": "1"}
@@ -135,3 +135,30 @@ def test_prefix_does_not_match_longer_name():
 
 def test_ngspice_is_installed():
     assert shutil.which("ngspice"), "ngspice must be on PATH for the simulator tests"
+
+
+def test_transients_return_the_vectors_each_deck_wrote(tmp_path):
+    # rc_ac writes its transient to rc_tran.txt, so the run takes that name
+    waves = run_transients({"rc_tran": (CASES / "rc_ac.sp").read_text()}, tmp_path, ["v(out)", "v(in)"], 2)
+    time, (out, source) = waves["rc_tran"]
+    assert time[-1] == pytest.approx(2e-6)
+    assert out.shape == source.shape == time.shape
+
+
+def test_transients_pass_each_log_to_the_check(tmp_path):
+    logs = []
+
+    def refuse(log_text):
+        logs.append(log_text)
+        raise SimulationError("refused")
+
+    with pytest.raises(SimulationError, match="refused"):
+        run_transients({"rc_tran": (CASES / "rc_ac.sp").read_text()}, tmp_path, ["v(out)", "v(in)"], 2, check=refuse)
+    assert len(logs) == 1
+
+
+def test_a_failed_transient_fails(tmp_path):
+    decks = {"bad": (CASES / "bad_subckt.sp").read_text(), "rc_tran": (CASES / "rc_ac.sp").read_text()}
+    with pytest.raises(SimulationError):
+        run_transients(decks, tmp_path, ["v(out)", "v(in)"], 1)
+
