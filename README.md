@@ -1,6 +1,6 @@
 # Q-enhanced 3.6 GHz bandpass stage on IHP SG13G2
 
-This IP is a tunable second-order bandpass stage with gain for the receive path of a radio SoC. It runs from the SoC's 1.2 V supply (1.08 to 1.32 V, -40 to 85 C) and sets a 60 MHz bandwidth at 3.6 GHz with about 14.6 dB of gain ahead of the mixer (tt, from the sign-off run in the datasheet). An inductively degenerated cascode LNA drives a parallel LC tank, a cross-coupled NMOS pair cancels most of the tank loss (Q enhancement), and its tail current sets Q and bandwidth. Inversion-mode MOS varactors in an isolated p-well tune f0. A constant-gm bias feeds every block, and the Q control hands the tail a share of its current plus a part set by vq over an rppd, so that the pair keeps its gm, and the stage its Q, over supply and temperature. A differential source follower drives the mixer input (200 fF per side).
+This IP is a tunable second-order bandpass stage with gain for the receive path of a radio SoC. It runs from the SoC's 1.2 V supply (1.08 to 1.32 V, -40 to 85 C) and sets a 60 MHz bandwidth at 3.6 GHz with about 14.6 dB of gain ahead of the mixer (tt, transistors with the extracted core, from the sign-off run in the datasheet). An inductively degenerated cascode LNA drives a parallel LC tank, a cross-coupled NMOS pair cancels most of the tank loss (Q enhancement), and its tail current sets Q and bandwidth. Inversion-mode MOS varactors in an isolated p-well tune f0. A constant-gm bias feeds every block, and the Q control hands the tail a share of its current plus a part set by vq over an rppd, so that the pair keeps its gm, and the stage its Q, over supply and temperature. A differential source follower drives the mixer input (200 fF per side).
 
 ```
  inp/inn -> Cc -> Lg -> [lna] -> tankp/tankn -> [follower] -> outp/outn (200 fF each)
@@ -43,7 +43,7 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 
 - The kit's `rfmode=1` adds the MOS gate, bulk and junction resistances that the signed-off runs leave out. On the varactors it raises the tank's loss from 8.90 to 23.72 mS per half (schematic, one instance of 76 fingers, `make varactor-rf`) and by 4.9 mS per half on the extracted netlist, one device a finger (an exploration run). Almost all of it is the model's fixed gate-contact term of 40 ohm an instance. The distributed gate resistance of our 5 um fingers, contacted at both ends, adds only 0.4 mS. If the fixed term were real for every finger, the Q control would have to cancel about half as much loss again, and we have not checked that its range covers that. This needs the kit's documentation on that term before tape-out.
 - The noise figure is 13.1 dB at tt and 14.5 dB at slow_cold (sign-off run, extracted core), past its 12 dB stretch figure, because 3 dB of gain went to IIP3 (design failures, "IIP3 short of the stretch figure").
-- IIP3 is -25.4 dBm on the model at tt, 0.4 dB short of the -25 dBm stretch figure, and the transistors agree within 0.21 dB (`make twotone`). More IIP3 would cost gain and noise figure, as the noise figure above shows.
+- IIP3 is -25.4 dBm on the model at tt (sign-off run, model parameters from block benches on the extracted core), 0.4 dB short of the -25 dBm stretch figure, and the transistors with the extracted core agree within 0.21 dB at each spacing and level (`make twotone`). More IIP3 would cost gain and noise figure, as the noise figure above shows.
 
 ## Setting up and running
 
