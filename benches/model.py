@@ -9,7 +9,7 @@ import numpy as np
 
 from qbpf import acfigures, intermod, modelfit, resonator_model, spectrum, twotone
 from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice, run_transients
-from qbpf.stage import (AC_SOURCE, CONTROL_OHM, CONVERGENCE, F0_TARGET_HZ, LOAD_FARAD, OPERATING_POINT, ROOT,
+from qbpf.stage import (AC_SOURCE, CONTROL_OHM, CONVERGENCE, SOLVER, F0_TARGET_HZ, LOAD_FARAD, OPERATING_POINT, ROOT,
                         SOURCE_OHM, SWEEP_POINTS, SWEEP_START_HZ, SWEEP_STOP_HZ, Stage, control_range, report)
 from qbpf.trim import TrimError, trim
 
@@ -58,6 +58,7 @@ def block_deck(stage, title, body, control):
 .include {stage.netlist}
 .include {ROOT}/spice/inductor.sp
 .include {ROOT}/spice/resonator.sp
+{SOLVER}
 {CONVERGENCE}
 
 vsup vdd 0 {stage.vdd}

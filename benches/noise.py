@@ -27,7 +27,8 @@ noise v(outp,outn) vinp lin 1 {f0} {f0}
 setplot noise1
 let onoise_psd = onoise_spectrum^2
 print onoise_psd"""
-    deck = stage.deck(result.tune, result.q, control, source_temp=f"temp={STANDARD_CELSIUS}")
+    # KLU breaks .noise, so this deck keeps the default solver
+    deck = stage.deck(result.tune, result.q, control, source_temp=f"temp={STANDARD_CELSIUS}", solver="")
     log_text = stage.run(deck, "noise")
     stage.check_operating_point(log_text)
     values = read_measures(log_text, ["gain_emf", "onoise_psd"])

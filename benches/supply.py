@@ -16,7 +16,7 @@ def main():
     stage = Stage("supply")
     result = stage.trim(BW_TARGET_HZ, vdd=NOMINAL_V)
 
-    # V_tune stays referred to the supply and vq to ground, as the deck drives them
+    # V_tune stays referred to the vdd pin and vq to the vss pin, as the deck drives them
     points = []
     for vdd in SUPPLIES_V:
         figures = stage.figures(result.tune, result.q, vdd=vdd)

@@ -4,7 +4,7 @@
 import sys
 
 from qbpf.bandwidth import set_bandwidth
-from qbpf.stage import Stage, control_range, report
+from qbpf.stage import Stage, control_range, q_margin, report
 
 BW_TARGET_HZ = 60e6
 BISECTIONS = 6
@@ -16,29 +16,36 @@ def main():
 
     def settable(tune):
         q, figures, _ = set_bandwidth(lambda q: stage.figures(tune, q), BW_TARGET_HZ, controls)
-        return figures if q is not None else None
+        return (q, figures) if q is not None else None
 
     # the 60 MHz setting at 3.6 GHz is the inner anchor of both searches
     centre = stage.trim(BW_TARGET_HZ)
 
     ends = {}
     for name, end in (("high", controls[0]), ("low", controls[1])):
-        figures = settable(end)
-        if figures is None:
+        found = settable(end)
+        if found is None:
             # search inward: outside is the last tune with no setting, inside the last with one
-            outside, inside, inside_figures = end, centre.tune, centre.figures
+            outside, inside, inside_found = end, centre.tune, (centre.q, centre.figures)
             for _ in range(BISECTIONS):
                 middle = 0.5 * (outside + inside)
                 found = settable(middle)
                 if found is None:
                     outside = middle
                 else:
-                    inside, inside_figures = middle, found
-            end, figures = inside, inside_figures
-        print(f"f0 {name}: tune {end:.4f} V, f0 {figures.f0_hz / 1e9:.5f} GHz, bandwidth {figures.bw_hz / 1e6:.2f} MHz")
-        ends[name] = figures.f0_hz
+                    inside, inside_found = middle, found
+            end, found = inside, inside_found
+        q, figures = found
+        print(f"f0 {name}: tune {end:.4f} V, vq {q:.4f} V, f0 {figures.f0_hz / 1e9:.5f} GHz, "
+              f"bandwidth {figures.bw_hz / 1e6:.2f} MHz")
+        ends[name] = (q, figures.f0_hz)
 
-    report(f0_low_ghz=ends["low"] / 1e9, f0_high_ghz=ends["high"] / 1e9, sweeps=stage.sweeps)
+    report(
+        f0_low_ghz=ends["low"][1] / 1e9,
+        f0_high_ghz=ends["high"][1] / 1e9,
+        q_margin=q_margin([q for q, _ in ends.values()], stage.vdd),
+        sweeps=stage.sweeps,
+    )
     return 0
 
 

@@ -4,7 +4,10 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from qbpf import acfigures
+from qbpf.rfmode import with_rf_varactors
 from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice
 from qbpf.trim import TrimError, trim
 
@@ -37,13 +40,31 @@ SWEEP_POINTS = 1501
 SWEEP_START_HZ = 2.9e9
 SWEEP_STOP_HZ = 4.4e9
 
+# Coarse then fine, in one run: 25 MHz steps over the whole window (3.1 GHz is a grid point), then
+# FINE_POINTS around the coarse peak, over a span that follows the coarse -6 dB width. The two
+# operating points of a run cost more than its points, so both sweeps share one run.
+COARSE_POINTS = 61
+FINE_POINTS = 121
+FINE_MARGIN_STEPS = 2
+
 OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
-CONVERGENCE = ".option rshunt=1e12"
+# With the RC-extracted core and the RF model on its varactors, the default sparse solver takes
+# about 1.4 s a frequency point and KLU a few ms. KLU breaks .noise, so the noise deck leaves it out.
+SOLVER = ".option klu"
 
-# Some settings near the top of vq lose the operating point with either junction gmin, 1 pS or
-# 100 pS, but not with both: a run that fails its operating point is run once more with 100 pS.
-CONVERGENCE_RETRY = ".option rshunt=1e12 gmin=1e-10"
+# The plain Newton start never converges on this stage and costs a third of a run, so the first
+# run goes straight to gmin stepping. A run whose operating point fails is run again with the next
+# line. Both controls at the top of their ranges at ss, 1.08 V, -40 C once needed 1 Tohm from each
+# node to ground (1 pS), and some settings near the top of vq needed 100 pS of junction gmin as
+# well. Those aids are left out of the first run because rshunt triples the operating point's time
+# under KLU.
+CONVERGENCE_STEPS = (
+    ".option noopiter",
+    ".option rshunt=1e12",
+    ".option rshunt=1e12 gmin=1e-10",
+)
+CONVERGENCE = CONVERGENCE_STEPS[0]
 OPERATING_POINT_FAILED = "The operating point could not be simulated"
 
 
@@ -59,6 +80,14 @@ def control_range(vdd):
     return CONTROL_MARGIN * vdd, (1.0 - CONTROL_MARGIN) * vdd
 
 
+def q_margin(q_settings, vdd):
+    """Room left above the highest vq of the given settings, as a share of VDD, up to 0.95 VDD."""
+    q_settings = list(q_settings)
+    if not q_settings:
+        raise ValueError("no vq setting given")
+    return ((1.0 - CONTROL_MARGIN) * vdd - max(q_settings)) / vdd
+
+
 class Stage:
     """The resonator with its package, source, control drive and mixer load, at one corner."""
 
@@ -71,6 +100,7 @@ class Stage:
         self.runs = 0
         self.sweeps = 0
         self._write_spiceinit()
+        self.varactor_fingers = self._write_netlist()
 
     def _write_spiceinit(self):
         osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -83,8 +113,18 @@ class Stage:
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, setting, q, control, vdd=None, source="ac", options="", source_temp="", load=LOAD_FARAD):
-        """Deck text: the stage with V_tune = V(supply) - setting and vq = q, both through 10 kohm.
+    def _write_netlist(self):
+        """The cells with the kit's RF model on every extracted varactor finger; decks include this copy."""
+        text, fingers = with_rf_varactors(Path(self.netlist).read_text())
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        path = self.workdir / "cells_rf.spice"
+        path.write_text(text)
+        self.netlist = str(path)
+        return fingers
+
+    def deck(self, setting, q, control, vdd=None, source="ac", options="", source_temp="", load=LOAD_FARAD,
+             solver=SOLVER):
+        """Deck text: the stage with V_tune = V(vdd) - setting and vq = V(vss) + q, both through 10 kohm.
 
         ``load`` is the capacitor on each output pin; zero leaves both out.
         """
@@ -99,25 +139,27 @@ class Stage:
 .include {self.netlist}
 .include {ROOT}/spice/inductor.sp
 .include {ROOT}/spice/resonator.sp
+{solver}
 {options}
 
-* The DC solver can land on a false solution with vtune far below ground (seen at slow_cold in a
-* transient deck), so both control nodes start from their driven values.
-.nodeset v(vtune)={vdd - setting:.6g} v(vq)={q}
+* The DC solver can land on a false solution with VDD collapsed and vtune far below ground (seen
+* at slow_cold in a transient deck, and under KLU), so the supply, the tank and both control nodes
+* start from their driven values.
+.nodeset v(vdd)={vdd:.6g} v(xdut.tankp)={vdd:.6g} v(xdut.tankn)={vdd:.6g} v(vtune)={vdd - setting:.6g} v(vq)={q}
 
-* With both controls at the top of their ranges at ss, 1.08 V, -40 C the operating point failed
-* every stepping method. 1 Tohm from each node to ground (1 pS) lets it converge.
 {CONVERGENCE}
 
-* supply through the package
+* supply and ground through the package
 vsup supply 0 {vdd}
 rpkg supply pkg 0.5
 lpkg pkg vdd 1n
+rpkgs vss pkgs 0.5
+lpkgs pkgs 0 1n
 
-* controls through 10 kohm, the tune setting held against the supply
-vtune_set supply tune_drive {setting}
+* controls through 10 kohm from the SoC's DACs, V_tune referred to the vdd pin and vq to the vss pin
+vtune_set vdd tune_drive {setting}
 rtune tune_drive vtune {CONTROL_OHM / 1e3:g}k
-vq_set q_drive 0 {q}
+vq_set q_drive vss {q}
 rq q_drive vq {CONTROL_OHM / 1e3:g}k
 
 * 100 ohm differential source
@@ -125,7 +167,7 @@ rq q_drive vq {CONTROL_OHM / 1e3:g}k
 rsrcp srcp inp {SOURCE_OHM / 2} {source_temp}
 rsrcn srcn inn {SOURCE_OHM / 2} {source_temp}
 
-xdut inp inn outp outn vtune vq vdd 0 resonator
+xdut inp inn outp outn vtune vq vdd vss resonator
 
 * mixer input
 {mixer}
@@ -139,14 +181,17 @@ xdut inp inn outp outn vtune vq vdd 0 resonator
     def run(self, deck_text, name):
         self.runs += 1
         label = f"{name}_{self.runs:03d}"
-        try:
+        if CONVERGENCE not in deck_text:
             return run_ngspice(deck_text, self.workdir, label)
-        except SimulationError:
-            log_path = self.workdir / f"{label}.log"
-            if CONVERGENCE not in deck_text or OPERATING_POINT_FAILED not in log_path.read_text():
-                raise
-        print(f"{label}: operating point failed, run again with a junction gmin of 100 pS", file=sys.stderr)
-        return run_ngspice(deck_text.replace(CONVERGENCE, CONVERGENCE_RETRY, 1), self.workdir, f"{label}_retry")
+        for step, aid in enumerate(CONVERGENCE_STEPS):
+            name = label if step == 0 else f"{label}_retry{step}"
+            try:
+                return run_ngspice(deck_text.replace(CONVERGENCE, aid, 1), self.workdir, name)
+            except SimulationError:
+                last = step == len(CONVERGENCE_STEPS) - 1
+                if last or OPERATING_POINT_FAILED not in (self.workdir / f"{name}.log").read_text():
+                    raise
+            print(f"{name}: operating point failed, run again with {CONVERGENCE_STEPS[step + 1]}", file=sys.stderr)
 
     def check_operating_point(self, log_text):
         """Refuse an operating point with too little supply current or with current into a control pin.
@@ -166,19 +211,44 @@ xdut inp inn outp outn vtune vq vdd 0 resonator
             )
         return current
 
-    def sweep(self, setting, q, vdd=None, points=SWEEP_POINTS, start=SWEEP_START_HZ, stop=SWEEP_STOP_HZ,
-              options=""):
-        """One AC sweep: frequency, gain pins to load, differential input impedance, supply current."""
+    def sweep(self, setting, q, vdd=None, points=None, start=SWEEP_START_HZ, stop=SWEEP_STOP_HZ, options=""):
+        """One AC run: frequency, gain pins to load, differential input impedance, supply current.
+
+        With ``points`` the run is one linear sweep of that many points from ``start`` to ``stop``.
+        Without, it is a coarse sweep of that window and a fine one around the coarse peak, merged
+        into one grid.
+        """
         self.sweeps += 1
         name = f"ac{self.runs + 1:03d}"
-        control = f"""{OPERATING_POINT}
-ac lin {points} {start} {stop}
-let h = v(outp,outn)/v(inp,inn)
-let zin = v(inp,inn)/(-i(vinp))
-wrdata {name}.txt h zin"""
+        gain = "let h = v(outp,outn)/v(inp,inn)\nlet zin = v(inp,inn)/(-i(vinp))"
+        if points is not None:
+            analyses = f"ac lin {points} {start} {stop}\n{gain}\nwrdata {name}.txt h zin"
+            files = [f"{name}.txt"]
+        else:
+            step = (stop - start) / (COARSE_POINTS - 1)
+            analyses = f"""ac lin {COARSE_POINTS} {start} {stop}
+{gain}
+wrdata {name}c.txt h zin
+let mag = abs(h)
+let wide = mean(mag gt (0.5 * vecmax(mag))) * length(mag)
+meas ac fpeak max_at mag
+let half = (0.5 * wide + {FINE_MARGIN_STEPS}) * {step}
+let flow = fpeak - half
+let fhigh = fpeak + half
+if flow < {start}
+  let flow = {start}
+end
+if fhigh > {stop}
+  let fhigh = {stop}
+end
+ac lin {FINE_POINTS} $&flow $&fhigh
+{gain}
+wrdata {name}f.txt h zin"""
+            files = [f"{name}c.txt", f"{name}f.txt"]
+        control = f"{OPERATING_POINT}\n{analyses}"
         log_text = self.run(self.deck(setting, q, control, vdd=vdd, options=options), "ac")
         current = self.check_operating_point(log_text)
-        freq, (h, zin) = read_wrdata(self.workdir / f"{name}.txt", ["h", "zin"])
+        freq, h, zin = merge_sweeps([read_wrdata(self.workdir / file, ["h", "zin"]) for file in files])
         return freq, h, zin, current
 
     def transient(self, setting, q, source, stop, step, vectors, options=""):
@@ -213,6 +283,25 @@ wrdata {name}.txt {' '.join(vectors)}"""
             report(sweeps=error.calls)
             print(f"trim failed: {error}", file=sys.stderr)
             raise SystemExit(1) from None
+
+
+def merge_sweeps(sweeps):
+    """One ascending grid from several ``(freq, (h, zin))`` sweeps; a later sweep wins where they overlap."""
+    if not sweeps:
+        raise SimulationError("no sweep to merge")
+    freq = np.empty(0)
+    h = np.empty(0, dtype=complex)
+    zin = np.empty(0, dtype=complex)
+    for sweep_freq, (sweep_h, sweep_zin) in sweeps:
+        keep = (freq < sweep_freq[0]) | (freq > sweep_freq[-1])
+        freq = np.concatenate([freq[keep], sweep_freq])
+        h = np.concatenate([h[keep], sweep_h])
+        zin = np.concatenate([zin[keep], sweep_zin])
+    order = np.argsort(freq, kind="stable")
+    freq, h, zin = freq[order], h[order], zin[order]
+    if not np.all(np.diff(freq) > 0):
+        raise SimulationError("merged sweep has repeated frequencies")
+    return freq, h, zin
 
 
 def report(**figures):

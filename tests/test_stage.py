@@ -1,16 +1,38 @@
+import numpy as np
 import pytest
 
 from qbpf.spice import SimulationError
-from qbpf.stage import Stage, control_range
+from qbpf.stage import Stage, control_range, merge_sweeps, q_margin
+
+CELLS = """.subckt tank_core tankp tankn vtune itail vdd vss
+X0 vtune__a tankp__b vtune__a vtune__c sg13_lv_nmos w=5u l=0.3u pre_layout=0
+X1 tankn tankp tail vss sg13_lv_nmos w=4u l=0.13u pre_layout=0
+.ends
+"""
 
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(CELLS)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     return tmp_path
+
+
+@pytest.mark.parametrize("settings", [(0.6, 0.9), (0.9, 0.6)])
+def test_q_margin_takes_the_highest_vq(settings):
+    assert q_margin(settings, 1.2) == pytest.approx((1.14 - 0.9) / 1.2)
+
+
+def test_q_margin_goes_negative_past_the_top():
+    assert q_margin([1.2], 1.2) == pytest.approx(-0.05)
+
+
+def test_q_margin_of_nothing_fails():
+    with pytest.raises(ValueError):
+        q_margin([], 1.2)
 
 
 def test_control_range_keeps_margins():
@@ -25,13 +47,93 @@ def test_missing_environment_fails(corner, monkeypatch, name):
         Stage("ac60")
 
 
-def test_deck_holds_tune_against_supply(corner):
+def test_deck_refers_controls_to_their_pins(corner):
     deck = Stage("ac60").deck(0.3, 0.6, "op")
-    assert "vtune_set supply tune_drive 0.3" in deck
-    assert "vq_set q_drive 0 0.6" in deck
+    assert "vtune_set vdd tune_drive 0.3" in deck
+    assert "vq_set q_drive vss 0.6" in deck
     assert "vsup supply 0 1.08" in deck
+    assert "rpkgs vss pkgs 0.5" in deck and "lpkgs pkgs 0 1n" in deck
+    assert "xdut inp inn outp outn vtune vq vdd vss resonator" in deck
     assert "rtune tune_drive vtune 10k" in deck
-    assert ".nodeset v(vtune)=0.78 v(vq)=0.6" in deck
+    assert ".nodeset v(vdd)=1.08 v(xdut.tankp)=1.08 v(xdut.tankn)=1.08 v(vtune)=0.78 v(vq)=0.6" in deck
+
+
+def test_decks_include_the_cells_with_rf_varactors(corner):
+    stage = Stage("ac60")
+    assert stage.varactor_fingers == 1
+    deck = stage.deck(0.3, 0.6, "op")
+    assert f".include {stage.netlist}" in deck
+    cells = open(stage.netlist).read()
+    assert "X0 vtune__a tankp__b vtune__a vtune__c sg13_lv_nmos w=5u l=0.3u pre_layout=0 rfmode=1" in cells
+    assert "X1 tankn tankp tail vss sg13_lv_nmos w=4u l=0.13u pre_layout=0\n" in cells
+
+
+def test_cells_without_varactor_fingers_fail(corner):
+    (corner / "cells.spice").write_text(".subckt tank_core a b\nX1 a b c d sg13_lv_nmos w=4u l=0.13u\n.ends\n")
+    with pytest.raises(SimulationError):
+        Stage("ac60")
+
+
+def test_merge_puts_fine_points_in_place_of_coarse():
+    coarse = (np.array([1.0, 2.0, 3.0, 4.0, 5.0]), (np.array([1, 2, 3, 4, 5], complex), np.zeros(5, complex)))
+    fine = (np.array([2.5, 3.0, 3.5]), (np.array([20, 30, 40], complex), np.ones(3, complex)))
+    freq, h, zin = merge_sweeps([coarse, fine])
+    assert list(freq) == [1.0, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0]
+    assert list(h.real) == [1, 2, 20, 30, 40, 4, 5]
+    assert list(zin.real) == [0, 0, 1, 1, 1, 0, 0]
+
+
+def test_merge_of_nothing_fails():
+    with pytest.raises(SimulationError):
+        merge_sweeps([])
+
+
+RLC_DECK = """* parallel RLC behind a transconductor
+vsup supply 0 1.2
+rload supply 0 100
+vtune_set t 0 0
+vq_set q 0 0
+rt t 0 1k
+rq q 0 1k
+vinp srcp 0 dc 0 ac 0.5
+vinn srcn 0 dc 0 ac 0.5 180
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+rin inp inn 1meg
+g1 outn outp inp inn 10m
+r1 outp outn {resistance}
+c1 outp outn {capacitance}
+l1 outp outn {inductance}
+rground outp 0 1meg
+rgroundn outn 0 1meg
+.control
+{control}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("f0, bw", [(3.6e9, 60e6), (3.3e9, 300e6), (4.0e9, 20e6)])
+def test_coarse_and_fine_sweep_find_a_known_resonance(corner, monkeypatch, f0, bw):
+    resistance = 1e3
+    capacitance = 1.0 / (2 * np.pi * resistance * bw)
+    inductance = 1.0 / ((2 * np.pi * f0) ** 2 * capacitance)
+
+    def deck(self, setting, q, control, vdd=None, options="", **_):
+        return RLC_DECK.format(resistance=resistance, capacitance=capacitance, inductance=inductance,
+                               control=control)
+
+    monkeypatch.setattr(Stage, "deck", deck)
+    monkeypatch.setattr(Stage, "_write_spiceinit", lambda self: None)
+    stage = Stage("ac60")
+    figures = stage.figures(0.3, 0.6)
+    assert figures.f0_hz == pytest.approx(f0, abs=0.2e6)
+    assert figures.bw_hz == pytest.approx(bw, rel=0.005)
+    assert figures.gain_db == pytest.approx(20 * np.log10(10e-3 * resistance), abs=0.05)
+    assert figures.stable
+    # a parallel RLC rolls off as Q (f/f0 - f0/f) away from f0
+    detune = f0 / bw * (3.1e9 / f0 - f0 / 3.1e9)
+    assert figures.reject_db == pytest.approx(10 * np.log10(1 + detune ** 2), abs=0.05)
 
 
 @pytest.mark.parametrize("log, fails", [
@@ -91,16 +193,23 @@ def fake_ngspice(outcomes, calls):
     return run
 
 
-def test_lost_operating_point_is_run_again_with_more_gmin(corner, monkeypatch):
+def test_lost_operating_point_is_run_again_with_more_aid(corner, monkeypatch):
     calls = []
     failed = "Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, "isup = 0.01"], calls))
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, failed, "isup = 0.01"], calls))
     stage = Stage("ac60")
 
     assert stage.run(stage.deck(0.3, 0.6, "op"), "ac") == "isup = 0.01"
-    assert [name for name, _ in calls] == ["ac_001", "ac_001_retry"]
-    assert "gmin=1e-10" not in calls[0][1]
-    assert ".option rshunt=1e12 gmin=1e-10" in calls[1][1]
+    assert [name for name, _ in calls] == ["ac_001", "ac_001_retry1", "ac_001_retry2"]
+    assert "rshunt" not in calls[0][1] and ".option noopiter" in calls[0][1]
+    assert ".option rshunt=1e12\n" in calls[1][1] and "gmin" not in calls[1][1]
+    assert ".option rshunt=1e12 gmin=1e-10" in calls[2][1]
+
+
+def test_sweeps_use_klu_and_noise_can_leave_it_out(corner):
+    stage = Stage("ac60")
+    assert ".option klu" in stage.deck(0.3, 0.6, "op")
+    assert ".option klu" not in stage.deck(0.3, 0.6, "op", solver="")
 
 
 def test_other_failures_are_not_run_again(corner, monkeypatch):
@@ -112,11 +221,11 @@ def test_other_failures_are_not_run_again(corner, monkeypatch):
     assert len(calls) == 1
 
 
-def test_a_second_lost_operating_point_fails(corner, monkeypatch):
+def test_a_third_lost_operating_point_fails(corner, monkeypatch):
     calls = []
     failed = "Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, failed], calls))
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, failed, failed], calls))
     stage = Stage("ac60")
     with pytest.raises(SimulationError):
         stage.run(stage.deck(0.3, 0.6, "op"), "ac")
-    assert len(calls) == 2
+    assert len(calls) == 3
