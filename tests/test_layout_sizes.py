@@ -44,8 +44,8 @@ def test_script_and_schematic_agree():
         assert int(params["ng"]) == sizes[fingers], name
     for name in ("C1", "C2"):
         params = schematic_params(schematic, name)
-        assert micrometres(params["w"]) == pytest.approx(sizes["mim_side"]), name
-        assert micrometres(params["l"]) == pytest.approx(sizes["mim_side"]), name
+        assert micrometres(params["w"]) == pytest.approx(sizes["mim_w"]), name
+        assert micrometres(params["l"]) == pytest.approx(sizes["mim_l"]), name
         assert int(params["m"]) == sizes["mim_m"], name
 
 
