@@ -62,6 +62,30 @@ blocks: netlists
 	cd build/blocks && ngspice -b ../../benches/varactor_cv.sp > varactor_cv.log 2>&1
 	grep -E '^(setting|cv_shift_pct)' build/blocks/varactor_cv.log
 
+# Q control block decks, outside CI: the tail against vq and the operating points at both ends of
+# the settable span at every corner, then the tail over temperature and supply with vq held at tt.
+# Each run's corner is one line naming its section of benches/qctl_corners.lib, and a run that logs
+# an error fails the target.
+QCTL_CORNERS := tt slow_cold fast_hot
+QCTL_RUNS := $(QCTL_CORNERS:%=range:%) $(QCTL_CORNERS:%=headroom:%) held:tt
+
+.PHONY: qctl
+
+qctl: netlists
+	mkdir -p build/blocks
+	for cell in bias qctl tank_core; do \
+	  sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/netlists/$$cell.spice > build/blocks/$$cell.spice; \
+	done
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	cd build/blocks && for run in $(QCTL_RUNS); do \
+	  deck=$${run%%:*}; corner=$${run##*:}; log=qctl_$${deck}_$$corner.log; \
+	  echo ".lib ../../benches/qctl_corners.lib $$corner" > qctl_corner.spice; \
+	  ngspice -b ../../benches/qctl_$$deck.sp > $$log 2>&1 || { echo "$$log: ngspice failed"; exit 1; }; \
+	  if grep -E '^ *Error|failed' $$log; then echo "$$log: run failed"; exit 1; fi; \
+	done
+	cd build/blocks && grep -E '^vq |^[a-z0-9_.]+ *= ' $(QCTL_CORNERS:%=qctl_range_%.log) \
+	  $(QCTL_CORNERS:%=qctl_headroom_%.log) qctl_held_tt.log
+
 # datasheet plots with the extracted core; the PNGs in doc/ are made by this target
 SHEET := build/sheetplots
 

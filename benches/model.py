@@ -199,8 +199,7 @@ def itail_gate(stage, setting, q):
     control = f"""{OPERATING_POINT}
 let vitail = v(xdut.itail)
 print vitail"""
-    log_text = stage.run(stage.deck(setting, q, control), "op")
-    stage.check_operating_point(log_text)
+    log_text, _ = stage.run(stage.deck(setting, q, control), "op", check=True)
     return read_measures(log_text, ["vitail"])["vitail"]
 
 

@@ -29,8 +29,7 @@ let onoise_psd = onoise_spectrum^2
 print onoise_psd"""
     # KLU breaks .noise, so this deck keeps the default solver
     deck = stage.deck(result.tune, result.q, control, source_temp=f"temp={STANDARD_CELSIUS}", solver="")
-    log_text = stage.run(deck, "noise")
-    stage.check_operating_point(log_text)
+    log_text, _ = stage.run(deck, "noise", check=True)
     values = read_measures(log_text, ["gain_emf", "onoise_psd"])
     figure = noise.noise_figure_db(values["onoise_psd"], values["gain_emf"], SOURCE_OHM, STANDARD_KELVIN)
     report(nf_db=figure, f0_ghz=f0 / 1e9, sweeps=stage.sweeps)

@@ -46,8 +46,7 @@ ac lin {SWEEP_POINTS} {SWEEP_START_HZ} {SWEEP_STOP_HZ}
 {lets}
 wrdata {name}.txt {' '.join(VECTORS)}"""
     deck = stage.deck(result.tune, result.q, control, source=drive(input_ac, output_ac), load=0)
-    log_text = stage.run(deck, "port")
-    current = stage.check_operating_point(log_text)
+    _, current = stage.run(deck, "port", check=True)
     freq, values = read_wrdata(stage.workdir / f"{name}.txt", list(VECTORS))
     values = dict(zip(VECTORS, values))
     v1, i1 = twoport.differential(values["vinp"], values["vinn"], values["iinp"], values["iinn"])

@@ -68,6 +68,10 @@ CONVERGENCE = CONVERGENCE_STEPS[0]
 OPERATING_POINT_FAILED = "The operating point could not be simulated"
 
 
+class FalseOperatingPoint(SimulationError):
+    """The operating point converged, but on a solution the stage can't be in."""
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -178,20 +182,28 @@ xdut inp inn outp outn vtune vq vdd vss resonator
 .end
 """
 
-    def run(self, deck_text, name):
+    def run(self, deck_text, name, check=False):
+        """Run a deck, and again with the next convergence aid while its operating point fails.
+
+        With ``check`` a false operating point (see check_operating_point) counts as failed too, and
+        the supply current is returned with the log.
+        """
         self.runs += 1
         label = f"{name}_{self.runs:03d}"
-        if CONVERGENCE not in deck_text:
-            return run_ngspice(deck_text, self.workdir, label)
-        for step, aid in enumerate(CONVERGENCE_STEPS):
+        steps = CONVERGENCE_STEPS if CONVERGENCE in deck_text else (CONVERGENCE,)
+        for step, aid in enumerate(steps):
             name = label if step == 0 else f"{label}_retry{step}"
+            last = step == len(steps) - 1
             try:
-                return run_ngspice(deck_text.replace(CONVERGENCE, aid, 1), self.workdir, name)
-            except SimulationError:
-                last = step == len(CONVERGENCE_STEPS) - 1
-                if last or OPERATING_POINT_FAILED not in (self.workdir / f"{name}.log").read_text():
+                log_text = run_ngspice(deck_text.replace(CONVERGENCE, aid, 1), self.workdir, name)
+                if not check:
+                    return log_text
+                return log_text, self.check_operating_point(log_text)
+            except SimulationError as error:
+                lost = OPERATING_POINT_FAILED in (self.workdir / f"{name}.log").read_text()
+                if last or not (lost or isinstance(error, FalseOperatingPoint)):
                     raise
-            print(f"{name}: operating point failed, run again with {CONVERGENCE_STEPS[step + 1]}", file=sys.stderr)
+                print(f"{name}: {error}; run again with {steps[step + 1]}", file=sys.stderr)
 
     def check_operating_point(self, log_text):
         """Refuse an operating point with too little supply current or with current into a control pin.
@@ -201,12 +213,12 @@ xdut inp inn outp outn vtune vq vdd vss resonator
         values = read_measures(log_text, ["isup", "icontrol"])
         current = values["isup"]
         if current < SUPPLY_CURRENT_FLOOR_A:
-            raise SimulationError(
+            raise FalseOperatingPoint(
                 f"supply current {current * 1e3:.3f} mA is under {SUPPLY_CURRENT_FLOOR_A * 1e3:.1f} mA: "
                 "the operating point failed"
             )
         if values["icontrol"] > CONTROL_CURRENT_LIMIT_A:
-            raise SimulationError(
+            raise FalseOperatingPoint(
                 f"{values['icontrol'] * 1e6:.3f} uA flow into the control pins: the operating point is false"
             )
         return current
@@ -246,8 +258,7 @@ ac lin {FINE_POINTS} $&flow $&fhigh
 wrdata {name}f.txt h zin"""
             files = [f"{name}c.txt", f"{name}f.txt"]
         control = f"{OPERATING_POINT}\n{analyses}"
-        log_text = self.run(self.deck(setting, q, control, vdd=vdd, options=options), "ac")
-        current = self.check_operating_point(log_text)
+        _, current = self.run(self.deck(setting, q, control, vdd=vdd, options=options), "ac", check=True)
         freq, h, zin = merge_sweeps([read_wrdata(self.workdir / file, ["h", "zin"]) for file in files])
         return freq, h, zin, current
 
@@ -259,8 +270,7 @@ wrdata {name}f.txt h zin"""
 tran {step} {stop} 0 {step}
 {lets}
 wrdata {name}.txt {' '.join(vectors)}"""
-        log_text = self.run(self.deck(setting, q, control, source=source, options=options), "tran")
-        self.check_operating_point(log_text)
+        self.run(self.deck(setting, q, control, source=source, options=options), "tran", check=True)
         time, values = read_wrdata(self.workdir / f"{name}.txt", list(vectors))
         return time, dict(zip(vectors, values))
 

@@ -229,3 +229,32 @@ def test_a_third_lost_operating_point_fails(corner, monkeypatch):
     with pytest.raises(SimulationError):
         stage.run(stage.deck(0.3, 0.6, "op"), "ac")
     assert len(calls) == 3
+
+
+def test_false_operating_point_is_run_again_with_more_aid(corner, monkeypatch):
+    calls = []
+    false = "isup = 2.4\nicontrol = 9.8e-04\n"
+    good = "isup = 1.0e-02\nicontrol = 3.0e-11\n"
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([false, good], calls))
+    stage = Stage("ac60")
+    log_text, current = stage.run(stage.deck(0.3, 0.6, "op"), "ac", check=True)
+    assert log_text == good and current == pytest.approx(1.0e-2)
+    assert [name for name, _ in calls] == ["ac_001", "ac_001_retry1"]
+
+
+def test_false_operating_point_every_time_fails(corner, monkeypatch):
+    calls = []
+    false = "isup = 2.4\nicontrol = 9.8e-04\n"
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([false, false, false], calls))
+    stage = Stage("ac60")
+    with pytest.raises(SimulationError):
+        stage.run(stage.deck(0.3, 0.6, "op"), "ac", check=True)
+    assert len(calls) == 3
+
+
+def test_false_operating_point_without_check_is_returned(corner, monkeypatch):
+    calls = []
+    false = "isup = 2.4\nicontrol = 9.8e-04\n"
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([false], calls))
+    stage = Stage("ac60")
+    assert stage.run(stage.deck(0.3, 0.6, "op"), "ac") == false
