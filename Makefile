@@ -121,14 +121,11 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/tank_core.gds doc/tank_core_layout.png
 
-# the varactors' loss under the kit's rfmode=1 (gate, bulk and junction resistances): schematic at typical
-varactor-rf: netlists
-	mkdir -p build/blocks
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/netlists/tank_core.spice > build/blocks/tank_core.spice
-	sed '/^XMV[12] /s/$$/ rfmode=1/; s/^\.subckt tank_core /.subckt tank_core_rf /' build/blocks/tank_core.spice > build/blocks/tank_core_rf.spice
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
-	cd build/blocks && ngspice -b ../../benches/varactor_rf.sp > varactor_rf.log 2>&1
-	grep -E '^(g_half|rfmode_loss)' build/blocks/varactor_rf.log
+# The extracted varactor fingers alone at tt and slow_cold, with and without the kit's rfmode=1, at
+# the V_tune where the core resonates at 3.6 GHz with the tank inductor and its wiring loss removed.
+varactor-rf: $(DEPS) netlists layout model
+	rm -rf build/varactor_rf
+	signoff sim benches/offline.toml varactor_rf --corner tt,slow_cold --samples 0 -j 2 --out build/varactor_rf
 
 clean:
 	rm -rf build

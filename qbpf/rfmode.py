@@ -1,15 +1,26 @@
-"""The kit's RF model (rfmode=1) on the extracted varactor fingers of tank_core."""
+"""The extracted tank_core with the losses that Magic and the kit's default model leave out."""
 
 import re
+from typing import NamedTuple
 
 from qbpf.spice import SimulationError
 
 VARACTOR_NET = re.compile(r"vtune(__\S+)?$")
 FINGERS = re.compile(r"\b(ng|nf)=(\S+)", re.I)
 RFMODE = re.compile(r"\brfmode=", re.I)
+TEMPERATURE_COEFFICIENT = re.compile(r"\btc1\s*=", re.I)
+
+# aluminium wiring, per kelvin from the simulator's nominal temperature
+WIRING_TC1 = 3.5e-3
 
 
-def _logical_lines(text):
+class CoreNetlist(NamedTuple):
+    text: str
+    varactors: int
+    resistors: int
+
+
+def logical_lines(text):
     """Netlist lines with SPICE continuation lines joined."""
     lines = []
     for line in text.splitlines():
@@ -29,24 +40,39 @@ def is_varactor(line):
     return all(VARACTOR_NET.match(net) for net in (drain, source, body))
 
 
-def with_rf_varactors(text):
-    """Return the netlist with rfmode=1 on every varactor finger, and how many got it.
+def is_wiring_resistor(line):
+    """A bare R element, as Magic writes the wiring. The kit's resistors are X instances."""
+    tokens = line.split()
+    return len(tokens) >= 4 and tokens[0][:1].upper() == "R"
 
-    The kit's gate and body terms are per instance, so a multi-finger varactor would get them once
-    for all its fingers; such a device is refused rather than given a false Q.
+
+def with_core_losses(text, rfmode=True):
+    """The extracted core with its wiring resistors following temperature and, with ``rfmode``, its
+    varactor fingers on the kit's RF model.
+
+    Every bare resistor gets tc1 = 3.5e-3/K. With ``rfmode`` every varactor finger gets rfmode=1, and a
+    netlist without one fails. The kit's gate and body terms are per instance, so a multi-finger
+    varactor would get them once for all its fingers; such a device is refused rather than given a
+    false Q. Returns the text with the counts of varactors and resistors changed.
     """
     out = []
-    count = 0
-    for line in _logical_lines(text):
-        if is_varactor(line):
+    varactors = 0
+    resistors = 0
+    for line in logical_lines(text):
+        if rfmode and is_varactor(line):
             fingers = FINGERS.search(line)
             if fingers and fingers.group(2) not in ("1", "1.0"):
                 raise SimulationError(f"multi-finger varactor, rfmode=1 would be wrong on it: {line.strip()}")
             if RFMODE.search(line):
                 raise SimulationError(f"varactor already carries rfmode: {line.strip()}")
             line = line.rstrip() + " rfmode=1"
-            count += 1
+            varactors += 1
+        elif is_wiring_resistor(line):
+            if TEMPERATURE_COEFFICIENT.search(line):
+                raise SimulationError(f"wiring resistor already carries tc1: {line.strip()}")
+            line = line.rstrip() + f" tc1={WIRING_TC1:g}"
+            resistors += 1
         out.append(line)
-    if count == 0:
+    if rfmode and varactors == 0:
         raise SimulationError("no varactor finger found for rfmode=1")
-    return "\n".join(out) + "\n", count
+    return CoreNetlist("\n".join(out) + "\n", varactors, resistors)

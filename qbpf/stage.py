@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from qbpf import acfigures
-from qbpf.rfmode import with_rf_varactors
+from qbpf.rfmode import with_core_losses
 from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice
 from qbpf.trim import TrimError, trim
 
@@ -118,8 +118,9 @@ class Stage:
         (self.workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def _write_netlist(self):
-        """The cells with the kit's RF model on every extracted varactor finger; decks include this copy."""
-        text, fingers = with_rf_varactors(Path(self.netlist).read_text())
+        """The cells with the kit's RF model on every extracted varactor finger and the wiring's
+        temperature coefficient on every extracted resistor; decks include this copy."""
+        text, fingers, _ = with_core_losses(Path(self.netlist).read_text())
         self.workdir.mkdir(parents=True, exist_ok=True)
         path = self.workdir / "cells_rf.spice"
         path.write_text(text)

@@ -7,6 +7,7 @@ from qbpf.stage import Stage, control_range, merge_sweeps, q_margin
 CELLS = """.subckt tank_core tankp tankn vtune itail vdd vss
 X0 vtune__a tankp__b vtune__a vtune__c sg13_lv_nmos w=5u l=0.3u pre_layout=0
 X1 tankn tankp tail vss sg13_lv_nmos w=4u l=0.13u pre_layout=0
+Rw0 vtune vtune__a 0.25
 .ends
 """
 
@@ -66,6 +67,7 @@ def test_decks_include_the_cells_with_rf_varactors(corner):
     cells = open(stage.netlist).read()
     assert "X0 vtune__a tankp__b vtune__a vtune__c sg13_lv_nmos w=5u l=0.3u pre_layout=0 rfmode=1" in cells
     assert "X1 tankn tankp tail vss sg13_lv_nmos w=4u l=0.13u pre_layout=0\n" in cells
+    assert "Rw0 vtune vtune__a 0.25 tc1=0.0035\n" in cells
 
 
 def test_cells_without_varactor_fingers_fail(corner):
