@@ -14,8 +14,9 @@ def main():
     stage = Stage("tune")
     controls = control_range(stage.vdd)
 
-    def settable(tune):
-        q, figures, _ = set_bandwidth(lambda q: stage.figures(tune, q), BW_TARGET_HZ, controls)
+    # each search starts from the q of the nearest setting found so far
+    def settable(tune, start):
+        q, figures, _ = set_bandwidth(lambda q: stage.figures(tune, q), BW_TARGET_HZ, controls, start=start)
         return (q, figures) if q is not None else None
 
     # the 60 MHz setting at 3.6 GHz is the inner anchor of both searches
@@ -23,13 +24,13 @@ def main():
 
     ends = {}
     for name, end in (("high", controls[0]), ("low", controls[1])):
-        found = settable(end)
+        found = settable(end, centre.q)
         if found is None:
             # search inward: outside is the last tune with no setting, inside the last with one
             outside, inside, inside_found = end, centre.tune, (centre.q, centre.figures)
             for _ in range(BISECTIONS):
                 middle = 0.5 * (outside + inside)
-                found = settable(middle)
+                found = settable(middle, inside_found[0])
                 if found is None:
                     outside = middle
                 else:

@@ -14,7 +14,7 @@ def _error(figures, target):
     return figures.bw_hz - target if figures.stable else -math.inf
 
 
-def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS):
+def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS, start=None):
     """Find q with the -3 dB bandwidth within tolerance of ``target``, or None when no q in range gives it.
 
     ``measure(q)`` returns AcFigures, or raises ValueError when the band is too
@@ -23,6 +23,10 @@ def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS):
     regula falsi steps inside it, halving the weight of an end that stays
     put (the Illinois rule), and bisect while an end carries no finite
     error. Returns ``(q, figures, calls)``.
+
+    Without ``start`` the bracket begins at both ends of ``q_range``. With
+    it, the first probe is ``start`` (a neighbouring setting's q), and the
+    bracket is that point and the end of the range it points to.
     """
     calls = 0
 
@@ -35,17 +39,37 @@ def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS):
             figures = None
         return figures, _error(figures, target)
 
-    low, high = q_range
-    low_figures, low_error = probe(low)
-    if abs(low_error) <= BW_TOLERANCE_HZ:
-        return low, low_figures, calls
-    if low_error < 0.0:
-        return None, low_figures, calls
-    high_figures, high_error = probe(high)
-    if abs(high_error) <= BW_TOLERANCE_HZ:
-        return high, high_figures, calls
-    if high_error > 0.0:
-        return None, high_figures, calls
+    bottom, top = q_range
+    if start is None:
+        low, high = bottom, top
+        low_figures, low_error = probe(low)
+        if abs(low_error) <= BW_TOLERANCE_HZ:
+            return low, low_figures, calls
+        if low_error < 0.0:
+            return None, low_figures, calls
+        high_figures, high_error = probe(high)
+        if abs(high_error) <= BW_TOLERANCE_HZ:
+            return high, high_figures, calls
+        if high_error > 0.0:
+            return None, high_figures, calls
+    else:
+        if not bottom <= start <= top:
+            raise ValueError(f"start {start} lies outside the range {bottom} to {top}")
+        start_figures, start_error = probe(start)
+        if abs(start_error) <= BW_TOLERANCE_HZ:
+            return start, start_figures, calls
+        end = top if start_error > 0.0 else bottom
+        if end == start:
+            return None, start_figures, calls
+        end_figures, end_error = probe(end)
+        if abs(end_error) <= BW_TOLERANCE_HZ:
+            return end, end_figures, calls
+        if (end_error > 0.0) == (start_error > 0.0):
+            return None, end_figures, calls
+        if start_error > 0.0:
+            low, low_error, high, high_error = start, start_error, end, end_error
+        else:
+            low, low_error, high, high_error = end, end_error, start, start_error
 
     low_weight = high_weight = 1.0
     last_side = None

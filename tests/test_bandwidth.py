@@ -74,3 +74,41 @@ def test_sweep_too_narrow_counts_as_wide_band():
     q, figures, _ = set_bandwidth(measure, 60e6, Q_RANGE)
     assert abs(figures.bw_hz - 60e6) <= BW_TOLERANCE_HZ
     assert 0.3 <= q < tank.q_crit
+
+
+@pytest.mark.parametrize("start", [0.06, 0.3, 0.55, 0.79, 1.14])
+def test_start_from_a_neighbour_reaches_target(start):
+    tank = Tank()
+    q, figures, calls = set_bandwidth(tank, 60e6, Q_RANGE, start=start)
+    assert figures.stable
+    assert abs(figures.bw_hz - 60e6) <= BW_TOLERANCE_HZ
+    assert calls == tank.calls <= MAX_CALLS
+
+
+def test_start_near_the_answer_saves_calls():
+    from_ends = Tank()
+    set_bandwidth(from_ends, 60e6, Q_RANGE)
+    seeded = Tank()
+    set_bandwidth(seeded, 60e6, Q_RANGE, start=0.69)
+    assert seeded.calls < from_ends.calls
+
+
+@pytest.mark.parametrize("start", [0.1, 1.0])
+def test_start_unreachable_when_band_stays_wide(start):
+    tank = Tank(q_crit=2.0)
+    q, figures, _ = set_bandwidth(tank, 60e6, Q_RANGE, start=start)
+    assert q is None
+    assert figures.bw_hz > 60e6
+
+
+@pytest.mark.parametrize("start", [0.08, 1.0])
+def test_start_unreachable_when_band_starts_narrow(start):
+    tank = Tank(q_crit=0.1, bw_per_volt=100e6)
+    q, _, calls = set_bandwidth(tank, 60e6, Q_RANGE, start=start)
+    assert q is None
+    assert calls == 2
+
+
+def test_start_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        set_bandwidth(Tank(), 60e6, Q_RANGE, start=1.2)
