@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from qbpf import acfigures
-from qbpf.stage import REJECT_HZ, Stage, report
+from qbpf.stage import REJECT_HZ, SWEEP_POINTS, Stage, report
 
 BW_TARGET_HZ = 60e6
 
@@ -15,7 +15,8 @@ def main():
     stage = Stage("ac60")
     result = stage.trim(BW_TARGET_HZ)
 
-    freq, h, zin, current = stage.sweep(result.tune, result.q)
+    # the figures come from one even sweep of the whole window, which the datasheet plots
+    freq, h, zin, current = stage.sweep(result.tune, result.q, points=SWEEP_POINTS)
     figures = acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)
     s11 = acfigures.s11_db(freq, zin)
     report(

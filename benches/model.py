@@ -261,13 +261,13 @@ def main():
 
     # transistors at their own 60 MHz setting
     result = stage.trim(BW_TARGET_HZ)
-    freq, h, _, _ = stage.sweep(result.tune, result.q)
+    freq, h, _, _ = stage.sweep(result.tune, result.q, points=SWEEP_POINTS)
     transistor = acfigures.ac_figures(freq, h)
     small_signal_db = acfigures.gain_at(freq, h, F0_TARGET_HZ)
     gate = itail_gate(stage, result.tune, result.q)
 
     # the tank without the pair: the stage with the tail off, the LNA and follower divided out
-    freq_off, h_off, _, _ = stage.sweep(result.tune, 0.0)
+    freq_off, h_off, _, _ = stage.sweep(result.tune, 0.0, points=SWEEP_POINTS)
     freq_lna, gm, zin = lna_block(stage)
     freq_fol, af, follower_in, follower_out = follower_block(stage)
     same_grid(freq, freq_off, freq_lna, freq_fol)

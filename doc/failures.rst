@@ -262,3 +262,51 @@ fails is now run once more with 100 pS, and fails if that fails too. The
 fault's ac60 then reads -0.06 dB of gain at slow_cold, through one such
 second run, and ``tune`` at the three corners gave its figures of the sign-off
 run without one.
+
+Tank wiring in no figure
+------------------------
+
+The first drawn core was signed off with a capacitance-only extraction, so
+its wiring resistance was in no figure. Magic's RC extraction of it gave
+6.4 ohm from the tank port to the MIM plates, 12 to 14 ohm to the varactor
+gates and 33 ohm to the pair's gates. With the tail off the core lost about
+35 mS per half at 3.6 GHz, four times the coil, and ``ac60`` at tt found no
+setting. The ``tank_loss`` bench on that layout could not even find a
+resonance at 3.6 GHz at tt and fast_hot, because the wiring in series with
+the MIM hid most of its capacitance (``signoff sim signoff/core.toml
+tank_loss``, RC-extracted core: about 48 mS per half at the nearest point).
+
+The core was redrawn with the tank nets on TopMetal1 and TopMetal2, the MIM
+against the pair, via grids and varactor gate bands fed from both ends, and
+both configurations now extract it with resistance. The port now sees
+0.011 ohm to the MIM plates, 0.12 ohm to the varactor gates and 0.9 ohm to
+the pair's gates (``doc/wiring.rst``), and ``tank_loss`` reads 2.40 to
+2.58 mS per half at the three CI corners with 5 um x 0.3 um varactor
+fingers.
+
+One large via box reads as one contact
+--------------------------------------
+
+In the first redraw one TopVia1 box joined the varactor plate to the tank
+plate. Magic writes a via box back as one contact with one node at its
+centre, so the whole bank's current passed through one point, and the two
+halves read 0.15 and 0.22 ohm. Every tank via is now a grid of single cuts,
+and the halves agree within 0.5 %.
+
+Sparse solver on the RC core with the RF model
+----------------------------------------------
+
+With the RC-extracted core and ``rfmode=1`` on its 256 varactor fingers, an
+AC point of the stage took about 1.4 s with ngspice's default sparse solver,
+so a 1501-point sweep would have taken half an hour. KLU takes a few
+milliseconds a point, so the stage decks use it (not the noise deck, since
+KLU breaks ``.noise``). Under KLU the operating point twice converged on a
+false solution with VDD at 0.2 mV, vtune at -10 V and 2.4 A from the supply
+(ac60 at tt, and at fast_hot with the controls at 0.27 V and 0.07 V). The
+decks now nodeset VDD and both tank nodes as well as the controls, and a
+stage run whose operating point is false (supply current under 5 mA, or more
+than 10 uA into a control pin) is run again with 1 pS from every node to
+ground, which converged on the right solution in both cases. The plain
+Newton start never converges on this stage and took a third of each run, so
+the first run goes straight to gmin stepping (``.option noopiter``). One
+sweep (op, 61 coarse and 121 fine points) now takes about 5 s of CPU.
