@@ -10,12 +10,12 @@ set tail_nf 32
 set diode_w 16
 set diode_l 0.5
 set diode_nf 2
-set var_w 640
-set var_l 0.3
-set var_nf 128
-set var_rows 4
+set var_w 1230
+set var_l 0.2
+set var_nf 246
+set var_rows 6
 set mim_w 26
-set mim_l 22.5
+set mim_l 14.75
 set mim_m 2
 
 # Tank paths per half at the sizes above, by hand, from the kit's sheet and via figures
@@ -23,17 +23,17 @@ set mim_m 2
 # Metal5 88 mohm/sq, section 2.14 for TopVia2 1.1, TopVia1 2.2, Via1 to Via4 9 ohm a cut and
 # 15 ohm a gate contact). The port sits on TopMetal2 at the top edge of the MIM column, and
 # TopMetal2 and TopMetal1 in parallel give 6.8 mohm/sq.
-#   port to the MIM top plates, 0.009 ohm: the plates along the 47 um column, loaded evenly
-#   (4 mohm), 240 TopVia2 cuts over it (5 mohm)
-#   port to the varactor gates, 0.12 ohm: the plates up over the bank (4 mohm), 150 TopVia2
-#   (7 mohm), 736 TopVia1 (3 mohm), 880 cuts each of Via4, Via3 and Via2 in five gate bands
-#   (31 mohm), 696 Via1 (13 mohm), 256 gate contacts (59 mohm)
+#   port to the MIM top plates, 0.0095 ohm: the plates along the 32 um column, loaded evenly
+#   (3 mohm), 165 TopVia2 cuts over it (7 mohm)
+#   port to the varactor gates, 0.07 ohm: the plates up over the bank (5 mohm), 231 TopVia2
+#   (5 mohm), 1248 TopVia1 (2 mohm), 1344 cuts each of Via4, Via3 and Via2 in seven gate bands
+#   (20 mohm), 1164 Via1 (8 mohm), 492 gate contacts (30 mohm)
 #   port to the pair's gates, 0.9 ohm for all, 9.9 ohm to the farthest unit: the plates down to
-#   the pair (14 mohm), 40 TopVia2 and 66 TopVia1 on the own half's metal5 bus (60 mohm), up to
+#   the pair (10 mohm), 40 TopVia2 and 66 TopVia1 on the own half's metal5 bus (60 mohm), up to
 #   20 um of that bus (0.64 ohm), then per unit 12 Via4 (0.75 ohm), 8 Via3 and 8 Via2 (2.25 ohm),
 #   4 Via1 (2.25 ohm) and 4 gate contacts (3.75 ohm)
-# Between the halves the MIM bottom plates meet through the metal5 plate (0.04 ohm) and the
-# varactors' channels through their contacts, vias and the vtune sheets (0.09 ohm).
+# Between the halves the MIM bottom plates meet through the metal5 plate (0.06 ohm) and the
+# varactors' channels through their contacts, vias and the vtune sheets (0.06 ohm).
 
 # geometry of the kit's generator (sg13g2::ruleset)
 set diffcont [dict get $sg13g2::ruleset gate_to_diffcont]
@@ -205,6 +205,7 @@ set mim_top [expr {$mim_y + $mim_m * $cap_l}]
 set mim_edge [expr {$mim_gap / 2.0 + $cap_w - 0.6}]
 
 # varactor bank: rows of row_nf fingers per half, gate bands between and beside the rows
+# Six rows of 41 keep a half's bank 24 um wide, inside its tank plate.
 set row_nf [expr {$var_nf / $var_rows}]
 set var_cell [cell_width $var_l $row_nf]
 set var_gap 2.0

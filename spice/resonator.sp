@@ -19,7 +19,7 @@ xlsn sn vss inductor l=0.15n
 * isolated p-well of the varactors, sized as tank_core's drawn deep n-well. It stands for the two
 * well junctions that the extraction does not give: p-well to n-buried layer on vtune, and
 * n-buried layer to substrate on vdd.
-xiso vtune vdd vss isolbox l=32.60u w=52.18u
+xiso vtune vdd vss isolbox l=46.60u w=56.22u
 
 * V_tune bypass: the varactors' even-order charge would otherwise beat on vtune through its 10 kohm
 * drive and mix back into the band as IM3. 19 pF to VDD, since the setting is held against VDD.

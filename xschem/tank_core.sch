@@ -49,7 +49,7 @@ N 450 160 530 160 {lab=vss}
 C {lab_pin.sym} 530 160 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {16:1 mirror in 8u fingers} 40 260 0 0 0.3 0.3 {}
 T {L=0.5u: sized for Vdsat of 0.2 V at the 4 mA ceiling} 40 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -160 0 0 {name=MV1 l=0.3u w=640u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -160 0 0 {name=MV1 l=0.2u w=1230u ng=246 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 -190 940 -210 {lab=vtune}
 C {lab_pin.sym} 940 -210 0 1 {name=l17 sig_type=std_logic lab=vtune}
 N 940 -130 940 -110 {lab=vtune}
@@ -58,7 +58,7 @@ N 900 -160 880 -160 {lab=tankp}
 C {lab_pin.sym} 880 -160 0 0 {name=l19 sig_type=std_logic lab=tankp}
 N 940 -160 1020 -160 {lab=vtune}
 C {lab_pin.sym} 1020 -160 0 1 {name=l20 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -160 0 0 {name=MV2 l=0.3u w=640u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -160 0 0 {name=MV2 l=0.2u w=1230u ng=246 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1260 -190 1260 -210 {lab=vtune}
 C {lab_pin.sym} 1260 -210 0 1 {name=l21 sig_type=std_logic lab=vtune}
 N 1260 -130 1260 -110 {lab=vtune}
@@ -68,15 +68,15 @@ C {lab_pin.sym} 1200 -160 0 0 {name=l23 sig_type=std_logic lab=tankn}
 N 1260 -160 1340 -160 {lab=vtune}
 C {lab_pin.sym} 1340 -160 0 1 {name=l24 sig_type=std_logic lab=vtune}
 T {inversion-mode varactors in the isolated p-well} 860 -60 0 0 0.3 0.3 {}
-T {128 fingers of 5u x 0.3u per half: channel loss falls as L squared} 860 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C1 model=cap_cmim w=26e-6 l=22.5e-6 m=2 spiceprefix=X}
+T {246 fingers of 5u x 0.2u per half: channel loss falls as L squared, the C swing held} 860 -30 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C1 model=cap_cmim w=26e-6 l=14.75e-6 m=2 spiceprefix=X}
 N 1800 -190 1800 -210 {lab=tankp}
 C {lab_pin.sym} 1800 -210 0 1 {name=l28 sig_type=std_logic lab=tankp}
 N 1800 -130 1800 -110 {lab=vss}
 C {lab_pin.sym} 1800 -110 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 -160 0 0 {name=C2 model=cap_cmim w=26e-6 l=22.5e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -160 0 0 {name=C2 model=cap_cmim w=26e-6 l=14.75e-6 m=2 spiceprefix=X}
 N 2000 -190 2000 -210 {lab=tankn}
 C {lab_pin.sym} 2000 -210 0 1 {name=l30 sig_type=std_logic lab=tankn}
 N 2000 -130 2000 -110 {lab=vss}
 C {lab_pin.sym} 2000 -110 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {2x 26u x 22.5u: 1.8 pF fixed per half, trimmed to keep core_f0_top about 120 MHz above 3.75 GHz at slow_cold} 1720 -60 0 0 0.3 0.3 {}
+T {2x 26u x 14.75u: 1.16 pF fixed per half, trimmed to keep core_f0_top about 120 MHz above 3.75 GHz at slow_cold} 1720 -60 0 0 0.3 0.3 {}
