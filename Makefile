@@ -62,8 +62,8 @@ blocks: netlists
 	cd build/blocks && ngspice -b ../../benches/varactor_cv.sp > varactor_cv.log 2>&1
 	grep -E '^(setting|cv_shift_pct)' build/blocks/varactor_cv.log
 
-# Q control block decks, outside CI: the tail against vq and the operating points at both ends of
-# the settable span at every corner, then the tail over temperature and supply with vq held at tt.
+# Q control block decks, outside CI: the tail against vq and every device's least headroom over the
+# settable span at every corner, then the tail over temperature and supply with vq held at tt.
 # Each run's corner is one line naming its section of benches/qctl_corners.lib, and a run that logs
 # an error fails the target.
 QCTL_CORNERS := tt slow_cold fast_hot

@@ -28,8 +28,8 @@ set num_threads=1
 op
 set supply = "$&v(vdd)"
 
-* 1.4 mA is the 60 MHz setting at tt with the first core, 2.5 mA the need with the core's real loss
-foreach target 1400 2500
+* two tails inside the range of the 60 MHz settings at tt
+foreach target 1400 1800
   option temp=27
   dc vq_set 0 $supply 0.002
   let tail_ma = i(vcenter) * 1000

@@ -27,8 +27,9 @@ fn tankn vss vsense 8
 rtune vtune vss 100k
 """
 
-RANGE_FIGURES = ["tail_bottom_ma", "tail_top_ma", "slope_max_ma_per_v", "vq_2ma_v", "vq_2p5ma_v", "vq_3ma_v",
-                 "slope_2ma_ma_per_v", "slope_2p5ma_ma_per_v", "slope_3ma_ma_per_v"]
+RANGE_FIGURES = ["tail_vq5_ma", "tail_vq80_ma", "tail_vq95_ma", "vq_1p2ma_v", "vq_1p6ma_v", "vq_2ma_v",
+                 "slope_1p2ma_ma_per_v", "slope_1p6ma_ma_per_v", "slope_2ma_ma_per_v", "vq_settings_low_v",
+                 "vq_settings_high_v", "slope_settings_max_ma_per_v", "slope_settings_min_ma_per_v"]
 
 
 def qctl_stand_in(current):
@@ -41,11 +42,17 @@ riq iq vss 5k
 """
 
 
+def piecewise(points):
+    """A pwl expression of v(vq) through (vq, itail) points, flat beyond the last."""
+    pairs = ", ".join(f"{vq:.6g}, {current:.6g}" for vq, current in points)
+    return f"pwl(v(vq), {pairs})"
+
+
 def run_deck(tmp_path, deck, qctl, tank_core, corner, name):
     """A qctl block deck with stand-in cells, run as make qctl runs it, two levels below the project."""
     workdir = tmp_path / "build" / "blocks"
     workdir.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice").mkdir(exist_ok=True)
     shutil.copy(ROOT / "spice/inductor.sp", tmp_path / "spice/inductor.sp")
     (workdir / "qctl_corner.spice").write_text(corner)
     (workdir / "bias.spice").write_text(BIAS)
@@ -64,7 +71,7 @@ def kit_corner(tmp_path):
     return f".lib {models / 'models/cornerMOSlv.lib'} mos_tt\n.temp 27\n.param supply=1.2\n"
 
 
-PLAIN_CORNER = ".temp 27\n.param supply=1.2\n"
+PLAIN_CORNER = ".temp 27\n.param supply=1.2\n.param settings_low=1.4 settings_high=1.6\n"
 PLAIN_CORE = f".subckt tank_core tankp tankn vtune itail vdd vss\n{MIRROR}.ends tank_core\n"
 
 
@@ -72,26 +79,52 @@ def test_range_of_a_linear_control(tmp_path):
     # 300 uA/V into itail is 4.8 mA/V of tail
     log = run_deck(tmp_path, "qctl_range.sp", qctl_stand_in("300u * v(vq)"), PLAIN_CORE, PLAIN_CORNER, "range")
     values = read_measures(log, RANGE_FIGURES)
-    assert values["tail_top_ma"] == pytest.approx(4.8 * 0.95 * 1.2, rel=1e-3)
-    assert values["tail_bottom_ma"] == pytest.approx(4.8 * 0.05 * 1.2, rel=1e-3)
-    assert values["slope_max_ma_per_v"] == pytest.approx(4.8, rel=1e-3)
-    for tail, name in ((2, "2ma"), (2.5, "2p5ma"), (3, "3ma")):
+    for percent in (5, 80, 95):
+        assert values[f"tail_vq{percent}_ma"] == pytest.approx(4.8 * percent / 100 * 1.2, rel=1e-3)
+    for tail, name in ((1.2, "1p2ma"), (1.6, "1p6ma"), (2, "2ma")):
         assert values[f"vq_{name}_v"] == pytest.approx(tail / 4.8, rel=1e-3)
         assert values[f"slope_{name}_ma_per_v"] == pytest.approx(4.8, rel=1e-3)
+    assert values["vq_settings_low_v"] == pytest.approx(1.4 / 4.8, rel=1e-3)
+    assert values["vq_settings_high_v"] == pytest.approx(1.6 / 4.8, rel=1e-3)
+    assert values["slope_settings_max_ma_per_v"] == pytest.approx(4.8, rel=1e-3)
+    assert values["slope_settings_min_ma_per_v"] == pytest.approx(4.8, rel=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(400e-6, 200e-6), (200e-6, 400e-6)])
-def test_steepest_part_is_found_in_either_order(tmp_path, first, second):
-    current = f"v(vq) < 0.6 ? {first} * v(vq) : {first} * 0.6 + {second} * (v(vq) - 0.6)"
-    log = run_deck(tmp_path, "qctl_range.sp", qctl_stand_in(current), PLAIN_CORE, PLAIN_CORNER, "range")
-    values = read_measures(log, ["slope_max_ma_per_v"])
-    assert values["slope_max_ma_per_v"] == pytest.approx(16 * max(first, second) * 1e3, rel=1e-2)
+def test_settings_band_slopes_in_either_order(tmp_path, first, second):
+    # the slope changes at 1.5 mA of tail, inside the band; 1 mA/V into itail below 1 mA of tail and
+    # above 2.5 mA is steeper than both and must stay out of the band's figures
+    steep = 1e-3
+    points = [(0.0, 0.0)]
+    for tail_ma, slope in ((1.0, steep), (1.5, first), (2.5, second), (4.0, steep)):
+        vq, current = points[-1]
+        points.append((vq + (tail_ma / 16e3 - current) / slope, tail_ma / 16e3))
+    points.append((points[-1][0] + 1, points[-1][1] + steep))
+    log = run_deck(tmp_path, "qctl_range.sp", qctl_stand_in(piecewise(points)), PLAIN_CORE, PLAIN_CORNER,
+                   "range")
+    values = read_measures(log, ["slope_settings_max_ma_per_v", "slope_settings_min_ma_per_v"])
+    assert values["slope_settings_max_ma_per_v"] == pytest.approx(16e3 * max(first, second), rel=1e-2)
+    assert values["slope_settings_min_ma_per_v"] == pytest.approx(16e3 * min(first, second), rel=1e-2)
 
 
 def test_tail_that_misses_a_point_fails(tmp_path):
     # 100 uA/V reaches 1.9 mA of tail at 1.2 V, short of 2 mA
     with pytest.raises(SimulationError):
         log = run_deck(tmp_path, "qctl_range.sp", qctl_stand_in("100u * v(vq)"), PLAIN_CORE, PLAIN_CORNER, "range")
+        read_measures(log, RANGE_FIGURES)
+
+
+def test_settings_band_out_of_reach_fails(tmp_path):
+    corner = ".temp 27\n.param supply=1.2\n.param settings_low=6 settings_high=7\n"
+    with pytest.raises(SimulationError):
+        log = run_deck(tmp_path, "qctl_range.sp", qctl_stand_in("300u * v(vq)"), PLAIN_CORE, corner, "range")
+        read_measures(log, RANGE_FIGURES)
+
+
+def test_corner_without_settings_band_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        log = run_deck(tmp_path, "qctl_range.sp", qctl_stand_in("300u * v(vq)"), PLAIN_CORE,
+                       ".temp 27\n.param supply=1.2\n", "range")
         read_measures(log, RANGE_FIGURES)
 
 
@@ -112,18 +145,23 @@ def test_tail_over_temperature_with_vq_held(tmp_path):
     log = run_deck(tmp_path, "qctl_held.sp", qctl_stand_in(current), PAIR_CORE, kit_corner(tmp_path),
                    "held")
     names = ["vq_1400ua_v", "tail_1400ua_27c_ma", "tail_ratio_1400ua_m40c", "tail_ratio_1400ua_85c",
-             "gm_2500ua_m40c_ms", "gm_2500ua_27c_ms", "gm_ratio_2500ua_m40c"]
+             "vq_1800ua_v", "gm_1800ua_m40c_ms", "gm_1800ua_27c_ms", "gm_ratio_1800ua_m40c",
+             "tail_ratio_1800ua_1p08v", "tail_ratio_1800ua_1p32v"]
     values = read_measures(log, names)
     assert values["vq_1400ua_v"] == pytest.approx(1.4 / 4.8, rel=1e-3)
+    assert values["vq_1800ua_v"] == pytest.approx(1.8 / 4.8, rel=1e-3)
     assert values["tail_1400ua_27c_ma"] == pytest.approx(1.4, rel=1e-3)
     assert values["tail_ratio_1400ua_m40c"] == pytest.approx(1 - 0.002 * 67, rel=1e-3)
     assert values["tail_ratio_1400ua_85c"] == pytest.approx(1 + 0.002 * 58, rel=1e-3)
-    assert values["gm_2500ua_27c_ms"] > 0
-    assert values["gm_ratio_2500ua_m40c"] == pytest.approx(
-        values["gm_2500ua_m40c_ms"] / values["gm_2500ua_27c_ms"], rel=1e-4)
+    assert values["gm_1800ua_27c_ms"] > 0
+    assert values["gm_ratio_1800ua_m40c"] == pytest.approx(
+        values["gm_1800ua_m40c_ms"] / values["gm_1800ua_27c_ms"], rel=1e-4)
+    # the stand-in ignores VDD
+    assert values["tail_ratio_1800ua_1p08v"] == pytest.approx(1, rel=1e-4)
+    assert values["tail_ratio_1800ua_1p32v"] == pytest.approx(1, rel=1e-4)
 
 
-# every probed device of the headroom deck as a kit device at fixed terminal voltages
+# every probed device of the headroom deck as a kit device whose drain is a source, fixed or following vq
 HEADROOM_CORE = f"""
 .subckt tank_core tankp tankn vtune itail vdd vss
 {MIRROR}
@@ -139,35 +177,56 @@ xmd dd gate vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 .ends tank_core
 """
 
-NMOS_DRAINS = {"xqctl.xmf": 0.25, "xqctl.xmh": 0.35, "xqctl.xmr": 0.45, "xqctl.xmb": 0.55, "xqctl.xmbc": 0.65}
-PMOS_DRAINS = {"xqctl.xpo": 0.9, "xqctl.xpto": 0.8, "xqctl.xps": 0.7, "xqctl.xpt": 0.6, "xqctl.xpc": 0.5}
+# drain voltage against vss for each NMOS, and against the 1.2 V top for each PMOS; the followers' drains
+# move with vq in opposite directions, so their least margins fall at opposite ends of the span
+NMOS_DRAINS = {"xqctl.xmf": "0.1 + 0.5 * v(vq)", "xqctl.xmf2": "0.9 - 0.5 * v(vq)", "xqctl.xmh": "0.35",
+               "xqctl.xmr": "0.45", "xqctl.xmq": "0.4", "xqctl.xmb": "0.55", "xqctl.xmbc": "0.65"}
+PMOS_DRAINS = {"xqctl.xpo": "0.9", "xqctl.xps": "0.7", "xqctl.xpc": "0.5", "xqctl.xpt": "0.6",
+               "xqctl.xpto": "0.8", "xqctl.xpq": "0.75", "xqctl.xpkt": "0.85", "xqctl.xpkq": "0.65"}
 
 
-def headroom_qctl():
+def headroom_qctl(leave_out=()):
     lines = [".subckt qctl vq iq itail vdd vss", "bout vdd itail i = 300u * v(vq)", "riq iq vss 5k",
              "vn ngate vss 0.6", "vp pgate vss 0.6", "vtop top vss 1.2"]
     for path, drain in NMOS_DRAINS.items():
         name = path.split(".")[1]
-        lines.append(f"v{name} {name}_d vss {drain}")
-        lines.append(f"{name} {name}_d ngate vss vss sg13_lv_nmos w=4u l=0.5u ng=1")
+        if path not in leave_out:
+            lines.append(f"b{name} {name}_d vss v = {drain}")
+            lines.append(f"{name} {name}_d ngate vss vss sg13_lv_nmos w=4u l=0.5u ng=1")
     for path, drain in PMOS_DRAINS.items():
         name = path.split(".")[1]
-        lines.append(f"v{name} {name}_d vss {drain}")
-        lines.append(f"{name} {name}_d pgate top top sg13_lv_pmos w=4u l=0.5u ng=1")
+        if path not in leave_out:
+            lines.append(f"b{name} {name}_d vss v = {drain}")
+            lines.append(f"{name} {name}_d pgate top top sg13_lv_pmos w=4u l=0.5u ng=1")
     return "\n".join(lines + [".ends qctl", ""])
 
 
-def test_headroom_reads_every_device(tmp_path):
+def test_headroom_finds_each_device_least_margin(tmp_path):
     log = run_deck(tmp_path, "qctl_headroom.sp", headroom_qctl(), HEADROOM_CORE, kit_corner(tmp_path), "headroom")
-    expected = {"xcore.xm1": 0.7, "xcore.xm2": 0.6, "xcore.xmt": 0.3, "xcore.xmd": 0.5, **NMOS_DRAINS}
+    bottom, top = 0.05 * 1.2, 0.95 * 1.2
+    # vds where the least margin falls, and the vq there (a constant drain ties, which reads the top)
+    expected = {"xcore.xm1": (0.7, top), "xcore.xm2": (0.6, top), "xcore.xmt": (0.3, top),
+                "xcore.xmd": (0.5, top), "xqctl.xmf": (0.1 + 0.5 * bottom, bottom),
+                "xqctl.xmf2": (0.9 - 0.5 * top, top)}
+    for path, drain in NMOS_DRAINS.items():
+        if "v(vq)" not in drain:
+            expected[path] = (float(drain), top)
     # a PMOS reads source to drain, from the 1.2 V top
-    expected.update({path: 1.2 - drain for path, drain in PMOS_DRAINS.items()})
-    for percent in (5, 95):
-        values = read_measures(log, [f"tail_vq{percent}_ma"])
-        assert values[f"tail_vq{percent}_ma"] == pytest.approx(4.8 * percent / 100 * 1.2, rel=1e-3)
-        for path, vds in expected.items():
-            names = [f"{kind}_vq{percent}_{path}_v" for kind in ("vds", "vdsat", "margin")]
-            got = read_measures(log, names)
-            assert got[names[0]] == pytest.approx(vds, abs=1e-6), path
-            assert got[names[1]] > 0, path
-            assert got[names[2]] == pytest.approx(got[names[0]] - got[names[1]], abs=1e-5), path
+    expected.update({path: (1.2 - float(drain), top) for path, drain in PMOS_DRAINS.items()})
+
+    values = read_measures(log, ["tail_vq5_ma", "tail_vq95_ma"])
+    assert values["tail_vq5_ma"] == pytest.approx(4.8 * bottom, rel=1e-3)
+    assert values["tail_vq95_ma"] == pytest.approx(4.8 * top, rel=1e-3)
+    for path, (vds, vq) in expected.items():
+        names = [f"{kind}_{path}_v" for kind in ("margin", "margin_vq", "vds", "vdsat")]
+        got = read_measures(log, names)
+        assert got[f"vds_{path}_v"] == pytest.approx(vds, abs=1e-6), path
+        assert got[f"margin_vq_{path}_v"] == pytest.approx(vq, abs=1e-6), path
+        assert got[f"vdsat_{path}_v"] > 0, path
+        assert got[f"margin_{path}_v"] == pytest.approx(vds - got[f"vdsat_{path}_v"], abs=1e-5), path
+
+
+def test_headroom_without_a_device_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(tmp_path, "qctl_headroom.sp", headroom_qctl(leave_out=("xqctl.xpkq",)), HEADROOM_CORE,
+                 kit_corner(tmp_path), "headroom")
