@@ -7,7 +7,10 @@ hand and reported only faults they could show. The plan was changed as each
 fix says and no limit was eased. This table keeps the result and says, for
 each finding, what in this project covers it now. Findings 11 to 17 came
 from a second round, on the first cut's netlists and the revised plan for
-temperature, linearity, layout and the model.
+temperature, linearity, layout and the model. Findings 18 to 23 came from a
+third round on the signed-off stage, read as it will be built (Magic's RC
+extraction of the core and the kit's RF model on its varactors), and 24 to 28
+from the review of the plan revised after it.
 
 .. list-table::
    :header-rows: 1
@@ -185,13 +188,99 @@ temperature, linearity, layout and the model.
      - major
      - Fingers stay at 5 um (76 per half), with the gate contacted at both
        ends.
-     - ``make varactor-rf`` (schematic, tt, V_tune 0.3 V, tail off): the
-       kit's ``rfmode=1`` raises the tank's loss from 8.90 to 23.72 mS per
-       half. Almost all of it is the model's fixed gate-contact term (RGO,
-       40 ohm an instance, not divided by the finger count). With RGO at
-       zero the distributed gate resistance of the 5 um fingers adds
-       0.4 mS, as planned. In an exploration run on the extracted netlist,
-       with one device a finger, ``rfmode=1`` adds 4.9 mS per half. The
-       signed-off runs leave
-       ``rfmode`` off. Whether the 40 ohm term applies to fingers contacted
-       at both ends is open, and the README lists it.
+     - Every stage bench and ``tank_loss`` put the kit's ``rfmode=1`` on
+       each extracted varactor finger (one device a finger). The first
+       reading of ``make varactor-rf``, on the schematic's one device of 76
+       fingers, blamed the model's fixed gate term (RGO, 40 ohm an
+       instance), which on that form is not divided by the finger count; on
+       the extracted fingers the loss is 85 % channel resistance (finding
+       19). ``make varactor-rf`` now runs the extracted fingers.
+   * - 18
+     - The tank's wiring resistance was in no signed-off figure: 6.4 ohm to
+       the MIM plates, 12 to 14 ohm to the varactor gates and 33 ohm to the
+       pair's gates, about 35 mS per half at 3.6 GHz, and ``ac60`` with the
+       RC core found no setting.
+     - blocker
+     - Core redrawn with the tank nets on the top metals, the MIM against
+       the pair, via grids and varactor gates fed from both ends; extracted
+       with ``parasitics = "rc"`` in both configurations.
+     - ``tank_loss`` (at most 3 mS per half, a row of our own in
+       ``signoff/core.toml``) and every stage row on the RC core. The port
+       now sees 0.010 ohm to the MIM plates, 0.073 ohm to the varactor
+       gates and 0.90 ohm to the pair's gates (``doc/wiring.rst``).
+   * - 19
+     - The varactors' channel loss was in no signed-off figure (Q of about
+       6 at the setting with ``rfmode=1`` on 0.5 um fingers).
+     - major
+     - Varactors at L = 0.2 um, 246 fingers of 5 um per half, chosen by a
+       finger study (``benches/varactor_finger.py``); ``rfmode=1`` on every
+       extracted finger in the one place where the stage decks are written
+       (``qbpf/stage.py`` through ``qbpf/rfmode.py``), with a test that
+       fails when no finger gets it or a multi-finger device would.
+     - ``tank_loss`` (1.58 to 1.63 mS per half at the CI corners, of which
+       about 1.1 to 1.2 mS is the varactors) and every stage row.
+   * - 20
+     - The Q control had no headroom at slow_cold and its ceiling was 60 %
+       above the setting.
+     - major
+     - ``qctl`` redesigned: a follower on vq into an rppd, sensed and
+       mirrored into the tail, a threshold current for the floor, and a
+       second follower that adds the ceiling near the top of vq.
+     - ``make qctl`` (tail against vq and the least margin over Vdsat of
+       every device at slow_cold, at least 65 mV) and ``q_margin`` from
+       ``tune`` at every corner (a row of our own, at least 0.15).
+   * - 21
+     - vq packed its range into 100 mV (1.5 MHz/mV) and both controls were
+       referred to an ideal ground.
+     - major
+     - The tail's range spread over the vq span (2.2 to 3.2 mA/V over the
+       settings); every stage deck feeds vss through 0.5 ohm and 1 nH and
+       drives V_tune from the vdd pin and vq from the vss pin.
+     - Every stage bench (``qbpf/stage.py``); ``make calibration`` prints
+       the MHz per mV of vq.
+   * - 22
+     - f0 drifts -1.96 MHz/K with both controls held, because the setting
+       sits on one varactor step.
+     - major
+     - Sections at offsets (Tuning curve).
+     - The next step's. Not built yet.
+   * - 23
+     - The stretch rows trade against each other through the C-V
+       curvature at the setting.
+     - major
+     - Cancel the curvature with the sections, then raise the LNA's share.
+     - The next step's. Both stretch rows stay printed.
+   * - 24
+     - The wiring budget did not add up to the core's 3 mS.
+     - major
+     - Targets of 0.15 ohm to the MIM and 0.2 ohm to the varactors.
+     - ``tools/wiring_resistance.py`` on the RC extraction and the script's
+       hand figures, compared in ``doc/wiring.rst``; ``tank_loss``.
+   * - 25
+     - With the real loss the tail's ceiling at slow_cold sits in triode
+       with the first cut's pair and tail.
+     - major
+     - Pair twice as wide (96 um), tail 256 um at L = 0.5 um.
+     - ``make qctl`` headroom deck at slow_cold with vq at 0.95 VDD: the
+       tail 250 mV above its Vdsat, the pair 467 mV, the mirror's input
+       276 mV.
+   * - 26
+     - The core's loss moves with temperature, and Magic's resistors carry
+       no temperature coefficient.
+     - major
+     - Every extracted wiring resistor gets TC1 of 3.5e-3/K in the stage
+       and core decks; the core's loss kept well under its budget.
+     - ``tank_loss`` at each corner's temperature; ``make temperature``.
+   * - 27
+     - Neither planned source of the varactor offsets keeps DC current out
+       of vtune.
+     - major
+     - AC-coupled section gates, or offsets fed by at most 0.5 uA.
+     - The next step's. Not built yet.
+   * - 28
+     - CPU time: the RC core with the RF model makes each sweep five times
+       as long.
+     - major
+     - Coarse-then-fine sweeps in one run under KLU, operating points
+       started with gmin stepping, ``tune`` seeded from the nearest setting.
+     - CPU minutes of the whole ``.ci/run``, printed in the README.

@@ -114,6 +114,38 @@ def run_ngspice(deck_text, workdir, name, env=None):
     return log_text
 
 
+def read_node_voltages(path):
+    """Node voltages of an ASCII raw file of one operating point, as ``{node: volts}``.
+
+    Device-internal nodes (names holding ``#``) and branch currents are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: raw file is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_start = lines.index("Values:") + 1
+        first = lines[values_start].split()
+        values = [float(first[1])] + [float(lines[values_start + index]) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path}: not an ASCII raw file of one point ({error})") from None
+    if points != 1 or int(first[0]) != 0:
+        raise SimulationError(f"{path}: {points} points, expected one operating point")
+    voltages = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            if not math.isfinite(value):
+                raise SimulationError(f"{path}: {name} is {value}")
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise SimulationError(f"{path}: no node voltages")
+    return voltages
+
+
 def read_measures(log_text, names):
     """Collect ``name = value`` lines from an ngspice log into a dict of floats.
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from qbpf import acfigures
 from qbpf.rfmode import with_core_losses
-from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice
+from qbpf.spice import SimulationError, read_measures, read_node_voltages, read_wrdata, run_ngspice
 from qbpf.trim import TrimError, trim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,18 +23,24 @@ CONTROL_MARGIN = 0.05
 # 1 V differential across the 100 ohm source
 AC_SOURCE = "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac 0.5 180"
 
-# designed supply current at typical is about 10.5 mA
-SUPPLY_CURRENT_FLOOR_A = 5e-3
+# The stage draws about 10 mA at typical and 5.4 mA at slow_cold with vq at the bottom of its range.
+# An operating point with the bias off draws well under 3 mA.
+SUPPLY_CURRENT_FLOOR_A = 3e-3
 
 # The control pins drive gates and a well. Their leakage reaches about 1.2 uA at fast_hot with
 # V_tune at the top of its range, while a false DC solution draws hundreds of microamps.
 CONTROL_CURRENT_LIMIT_A = 10e-6
 
-OPERATING_POINT = """op
+# The operating point is written out, so that the next run of the bench can start from it
+OPERATING_POINT_FILE = "operating_point.raw"
+OPERATING_POINT = f"""op
 let isup = -i(vsup)
 let icontrol = abs(i(vtune_set)) + abs(i(vq_set))
 print isup
-print icontrol"""
+print icontrol
+set filetype=ascii
+write {OPERATING_POINT_FILE} all"""
+NODESET_MARKER = "* operating point of the last run"
 
 SWEEP_POINTS = 1501
 SWEEP_START_HZ = 2.9e9
@@ -65,6 +71,10 @@ CONVERGENCE_STEPS = (
     ".option rshunt=1e12 gmin=1e-10",
 )
 CONVERGENCE = CONVERGENCE_STEPS[0]
+
+# Plain Newton does converge from the last run's operating point, in a tenth of the time of gmin
+# stepping (1 s against 10 to 25 s at slow_cold), so a run that has one starts there.
+START_FROM_LAST = "* plain Newton from the last operating point"
 OPERATING_POINT_FAILED = "The operating point could not be simulated"
 
 
@@ -103,6 +113,7 @@ class Stage:
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.runs = 0
         self.sweeps = 0
+        self.last_operating_point = None
         self._write_spiceinit()
         self.varactor_fingers = self._write_netlist()
 
@@ -151,6 +162,7 @@ class Stage:
 * at slow_cold in a transient deck, and under KLU), so the supply, the tank and both control nodes
 * start from their driven values.
 .nodeset v(vdd)={vdd:.6g} v(xdut.tankp)={vdd:.6g} v(xdut.tankn)={vdd:.6g} v(vtune)={vdd - setting:.6g} v(vq)={q}
+{NODESET_MARKER}
 
 {CONVERGENCE}
 
@@ -192,19 +204,30 @@ xdut inp inn outp outn vtune vq vdd vss resonator
         self.runs += 1
         label = f"{name}_{self.runs:03d}"
         steps = CONVERGENCE_STEPS if CONVERGENCE in deck_text else (CONVERGENCE,)
-        for step, aid in enumerate(steps):
-            name = label if step == 0 else f"{label}_retry{step}"
-            last = step == len(steps) - 1
+        attempts = [(START_FROM_LAST, True)] if self.last_operating_point else []
+        attempts += [(aid, False) for aid in steps]
+        for attempt, (aid, start_from_last) in enumerate(attempts):
+            name = label if attempt == 0 else f"{label}_retry{attempt}"
+            last = attempt == len(attempts) - 1
+            text = deck_text.replace(CONVERGENCE, aid, 1).replace(OPERATING_POINT_FILE, f"{name}.raw")
+            if start_from_last:
+                text = text.replace(NODESET_MARKER, self._nodeset(), 1)
             try:
-                log_text = run_ngspice(deck_text.replace(CONVERGENCE, aid, 1), self.workdir, name)
-                if not check:
-                    return log_text
-                return log_text, self.check_operating_point(log_text)
+                log_text = run_ngspice(text, self.workdir, name)
+                result = (log_text, self.check_operating_point(log_text)) if check else log_text
             except SimulationError as error:
                 lost = OPERATING_POINT_FAILED in (self.workdir / f"{name}.log").read_text()
                 if last or not (lost or isinstance(error, FalseOperatingPoint)):
                     raise
-                print(f"{name}: {error}; run again with {steps[step + 1]}", file=sys.stderr)
+                print(f"{name}: {error}; run again with {attempts[attempt + 1][0]}", file=sys.stderr)
+                continue
+            if check and f"write {name}.raw" in text:
+                self.last_operating_point = read_node_voltages(self.workdir / f"{name}.raw")
+            return result
+
+    def _nodeset(self):
+        """The last checked operating point as .nodeset lines: Newton then converges in a few steps."""
+        return "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in self.last_operating_point.items())
 
     def check_operating_point(self, log_text):
         """Refuse an operating point with too little supply current or with current into a control pin.

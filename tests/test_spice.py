@@ -162,3 +162,40 @@ def test_a_failed_transient_fails(tmp_path):
     with pytest.raises(SimulationError):
         run_transients(decks, tmp_path, ["v(out)", "v(in)"], 1)
 
+
+
+RAW_POINT = """Title: op
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(a)\tvoltage
+\t1\tv(n.x1.m#int1)\tvoltage
+\t2\ti(v1)\tcurrent
+Values:
+ 0\t0.75
+\t0.3
+\t-1e-3
+"""
+
+
+def test_node_voltages_of_a_raw_point(tmp_path):
+    from qbpf.spice import read_node_voltages
+    path = tmp_path / "op.raw"
+    path.write_text(RAW_POINT)
+    assert read_node_voltages(path) == {"a": 0.75}
+
+
+@pytest.mark.parametrize("text", ["", RAW_POINT.replace("No. Points: 1", "No. Points: 2"),
+                                  RAW_POINT.replace("\t0.3\n", ""), RAW_POINT.replace("0.75", "nan")])
+def test_garbled_raw_point_fails(tmp_path, text):
+    from qbpf.spice import read_node_voltages
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_node_voltages(path)
+
+
+def test_missing_raw_point_fails(tmp_path):
+    from qbpf.spice import read_node_voltages
+    with pytest.raises(SimulationError):
+        read_node_voltages(tmp_path / "none.raw")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from qbpf.spice import SimulationError
-from qbpf.stage import Stage, control_range, merge_sweeps, q_margin
+from qbpf.stage import OPERATING_POINT, Stage, control_range, merge_sweeps, q_margin
 
 CELLS = """.subckt tank_core tankp tankn vtune itail vdd vss
 X0 vtune__a tankp__b vtune__a vtune__c sg13_lv_nmos w=5u l=0.3u pre_layout=0
@@ -140,7 +140,8 @@ def test_coarse_and_fine_sweep_find_a_known_resonance(corner, monkeypatch, f0, b
 
 @pytest.mark.parametrize("log, fails", [
     ("isup = 1.0e-02\nicontrol = 3.0e-11\n", False),
-    ("isup = 4.9e-03\nicontrol = 3.0e-11\n", True),
+    ("isup = 2.9e-03\nicontrol = 3.0e-11\n", True),
+    ("isup = 5.3e-03\nicontrol = 3.0e-11\n", False),
     ("isup = -1.0e-02\nicontrol = 3.0e-11\n", True),
     ("isup = 1.0e-02\nicontrol = 1.2e-06\n", False),
     ("isup = 1.0e-02\nicontrol = 8.5e-04\n", True),
@@ -154,7 +155,7 @@ def test_operating_point_check(corner, log, fails):
         with pytest.raises(SimulationError):
             stage.check_operating_point(log)
     else:
-        assert stage.check_operating_point(log) == pytest.approx(1.0e-2)
+        assert stage.check_operating_point(log) == pytest.approx(float(log.split()[2]))
 
 
 def test_failed_trim_ends_the_bench(corner, monkeypatch, capsys):
@@ -180,6 +181,24 @@ def test_deck_without_load(corner):
     assert "cloadp outp 0 1e-13" in Stage("touchstone").deck(0.3, 0.6, "op", load=1e-13)
 
 
+RAW = """Title: test
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xdut.tankp)\tvoltage
+\t2\tv(n.xdut.x0.nsg13_lv_nmos#gp)\tvoltage
+\t3\ti(vsup)\tcurrent
+Values:
+ 0\t1.19
+\t1.185
+\t0.5
+\t-0.01
+"""
+
+
 def fake_ngspice(outcomes, calls):
     """A stand-in for run_ngspice that writes each log and fails where ``outcomes`` says so."""
 
@@ -188,6 +207,8 @@ def fake_ngspice(outcomes, calls):
         log = outcomes[len(calls) - 1]
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / f"{name}.log").write_text(log)
+        if f"write {name}.raw all" in deck_text:
+            (workdir / f"{name}.raw").write_text(RAW)
         if log.startswith("Error"):
             raise SimulationError(f"{name}: ngspice exited with code 1")
         return log
@@ -260,3 +281,31 @@ def test_false_operating_point_without_check_is_returned(corner, monkeypatch):
     monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([false], calls))
     stage = Stage("ac60")
     assert stage.run(stage.deck(0.3, 0.6, "op"), "ac") == false
+
+
+def test_next_run_starts_from_the_last_operating_point(corner, monkeypatch):
+    calls = []
+    good = "isup = 1.0e-02\nicontrol = 3.0e-11\n"
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([good, good], calls))
+    stage = Stage("ac60")
+    deck = stage.deck(0.3, 0.6, "op\n" + OPERATING_POINT)
+    stage.run(deck, "ac", check=True)
+    assert ".nodeset v(xdut.tankp)" not in calls[0][1] and ".option noopiter" in calls[0][1]
+    assert stage.last_operating_point == {"vdd": 1.19, "xdut.tankp": 1.185}
+    stage.run(deck, "ac", check=True)
+    assert ".nodeset v(vdd)=1.19\n.nodeset v(xdut.tankp)=1.185" in calls[1][1]
+    assert ".option noopiter" not in calls[1][1]
+    assert "write ac_002.raw all" in calls[1][1]
+
+
+def test_a_failed_start_from_the_last_point_falls_back(corner, monkeypatch):
+    calls = []
+    good = "isup = 1.0e-02\nicontrol = 3.0e-11\n"
+    failed = "Error: The operating point could not be simulated successfully."
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([good, failed, good], calls))
+    stage = Stage("ac60")
+    deck = stage.deck(0.3, 0.6, OPERATING_POINT)
+    stage.run(deck, "ac", check=True)
+    stage.run(deck, "ac", check=True)
+    assert [name for name, _ in calls] == ["ac_001", "ac_002", "ac_002_retry1"]
+    assert ".option noopiter" in calls[2][1] and ".nodeset v(xdut.tankp)=1.185" not in calls[2][1]
