@@ -9,9 +9,9 @@ from qbpf.stage import F0_TARGET_HZ, REJECT_HZ, SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
 TONE_DBM = -40.0
-SETTLE_S = 40e-9
-STOP_S = 60e-9
-STEP_S = 2e-12
+SETTLE_S = 35e-9
+STOP_S = 45e-9
+STEP_S = 4e-12
 
 
 def main():

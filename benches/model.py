@@ -15,14 +15,14 @@ from qbpf.trim import TrimError, trim
 
 BW_TARGET_HZ = 60e6
 
-# C-V of the varactors and of the whole core around the setting, one copy of the core for each
-# point. The setting sits near the C-V's inflection, where a global fit gets the curvature wrong,
-# so both are fitted as polynomials within reach of the two-tone swing.
+# C-V of the varactors and of the whole core around the setting, one operating point and AC run of
+# one copy of the core for each point. The setting sits near the C-V's inflection, where a global
+# fit gets the curvature wrong, so both are fitted as polynomials within reach of the two-tone swing.
 CV_HALF_SPAN_V = 0.1
-CV_POINTS = 41
+CV_POINTS = 21
 VARACTOR_POWERS = (0, 1, 2, 3, 4)
 CORE_SPAN_V = 0.1
-CORE_POINTS = 41
+CORE_POINTS = 21
 EVEN_POWERS = (0, 2, 4)
 
 # the closer tone spacing, where the vtune node's impedance matters most
@@ -45,9 +45,9 @@ PAIR_SCALE_RANGE = (0.0, 3.0)
 
 # the -40 dBm tone of the function bench, alone
 TONE_DBM = -40.0
-TONE_SETTLE_S = 40e-9
-TONE_STOP_S = 60e-9
-TONE_STEP_S = 2e-12
+TONE_SETTLE_S = 35e-9
+TONE_STOP_S = 45e-9
+TONE_STEP_S = 4e-12
 
 PARALLEL_RUNS = 4
 
@@ -116,31 +116,31 @@ wrdata follower_dc.txt vout"""
     return freq, af, vin, vout
 
 
-def spot_values(stage, title, name, body, expressions):
-    """One AC value at 3.6 GHz for each expression, from a deck of many copies of a block."""
-    names = [f"y{index}" for index in range(len(expressions))]
-    lets = "\n".join(f"let {label} = {expression}" for label, expression in zip(names, expressions))
-    control = f"""op
-{SPOT}
-{lets}
-wrdata {name}.txt {' '.join(names)}"""
+def swept_spot_values(stage, title, name, body, alters, expression):
+    """One AC value at 3.6 GHz of ``expression`` after each group of alter commands, from one copy of a block.
+
+    Each point is its own operating point and AC run in one deck; the points are appended to one file.
+    """
+    steps = []
+    for commands in alters:
+        steps += list(commands) + [SPOT, f"let y = {expression}", f"wrdata {name}.txt y"]
+    control = "set appendwrite\n" + "\n".join(steps)
+    (stage.workdir / f"{name}.txt").unlink(missing_ok=True)
     stage.run(block_deck(stage, title, "\n".join(body), control), name)
-    _, values = read_wrdata(stage.workdir / f"{name}.txt", names)
-    return np.array([value[1] for value in values])
+    freq, (values,) = read_wrdata(stage.workdir / f"{name}.txt", ["y"])
+    if values.size != 3 * len(alters):
+        raise SimulationError(f"{name}: {values.size} values for {len(alters)} points of three frequencies")
+    return values.reshape(len(alters), 3)[:, 1]
 
 
 def cv_block(stage, setting):
-    """C-V of one half's varactor, from the current into vtune, each point a copy of the core with the tail off."""
+    """C-V of one half's varactor, from the current into vtune, one copy of the core with the tail off."""
     voltages = np.linspace(setting - CV_HALF_SPAN_V, setting + CV_HALF_SPAN_V, CV_POINTS)
-    lines = []
-    for index, voltage in enumerate(voltages):
-        lines += [
-            f"xcore{index} vdd vdd vt{index} 0 vdd 0 tank_core",
-            f"vu{index} vdd vt{index} dc {voltage:.6g} ac 1",
-        ]
+    body = ["xcore vdd vdd vt 0 vdd 0 tank_core", f"vu vdd vt dc {voltages[0]:.6g} ac 1"]
+    alters = [[f"alter vu = {voltage:.6g}"] for voltage in voltages]
 
     # V(vt) moves by -1 in AC, and i(vu) flows into vt
-    admittance = spot_values(stage, "varactor C-V", "cv", lines, [f"-i(vu{index})" for index in range(CV_POINTS)])
+    admittance = swept_spot_values(stage, "varactor C-V", "cv", body, alters, "-i(vu)")
     return voltages, 0.5 * admittance.imag / (2.0 * math.pi * F0_TARGET_HZ)
 
 
@@ -160,15 +160,15 @@ wrdata tune.txt y"""
 def core_block(stage, setting, itail_gate):
     """Differential capacitance and conductance of the core at the setting's tail, against a DC differential voltage."""
     voltages = np.linspace(-CORE_SPAN_V, CORE_SPAN_V, CORE_POINTS)
-    lines = [f"vitail itail 0 {itail_gate:.9g}", f"vtune_set vdd vt {setting:.9g}"]
-    for index, voltage in enumerate(voltages):
-        lines += [
-            f"xcore{index} tp{index} tn{index} vt itail vdd 0 tank_core",
-            f"vp{index} tp{index} vdd dc {voltage / 2:.6g} ac 0.5",
-            f"vn{index} tn{index} vdd dc {-voltage / 2:.6g} ac -0.5",
-        ]
-    expressions = [f"(i(vn{index}) - i(vp{index})) / 2" for index in range(CORE_POINTS)]
-    admittance = spot_values(stage, "core", "core", lines, expressions)
+    body = [
+        f"vitail itail 0 {itail_gate:.9g}",
+        f"vtune_set vdd vt {setting:.9g}",
+        "xcore tp tn vt itail vdd 0 tank_core",
+        f"vp tp vdd dc {voltages[0] / 2:.6g} ac 0.5",
+        f"vn tn vdd dc {-voltages[0] / 2:.6g} ac -0.5",
+    ]
+    alters = [[f"alter vp = {voltage / 2:.6g}", f"alter vn = {-voltage / 2:.6g}"] for voltage in voltages]
+    admittance = swept_spot_values(stage, "core", "core", body, alters, "(i(vn) - i(vp)) / 2")
     return voltages, admittance.imag / (2.0 * math.pi * F0_TARGET_HZ), admittance.real
 
 

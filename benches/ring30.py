@@ -13,7 +13,7 @@ EDGE_S = 20e-12
 EARLY_S = (10e-9, 20e-9)
 LATE_S = (50e-9, 60e-9)
 STOP_S = STEP_AT_S + LATE_S[1] + 1e-9
-STEP_S = 2e-12
+STEP_S = 4e-12
 
 # the late window holds tens of microvolts, so the tolerances are tightened for this run alone
 TIGHT = ".option reltol=1e-5 vntol=1e-9 abstol=1e-14"
