@@ -1,5 +1,9 @@
 # Q-enhanced 3.6 GHz bandpass stage
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -153,13 +157,19 @@ mismatch: $(DEPS) netlists layout model
 	signoff sim benches/offline.toml ac60 --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/crossings/mismatch > build/crossings/mismatch.out 2>&1 || true
 	PYTHONPATH=. $(PYTHON) tools/mismatch_table.py build/crossings/mismatch build/crossings/mismatch.out --samples $(MISMATCH_SAMPLES) --output doc/mismatch.rst
 
-# Q over temperature at tt and 1.2 V, outside CI: the 27 C setting held, then retuned for 3.6 GHz
+# Q over temperature at 1.2 V, outside CI: the 27 C setting held, then retuned for 3.6 GHz, at tt
+# and at slow and fast process; then the core's loss at -40, 27 and 85 C at tt
+TEMPERATURE_CORNERS := tt ss_nominal ff_nominal
+
 .PHONY: temperature
 
 temperature: $(DEPS) netlists layout model
 	rm -rf build/temperature
-	signoff sim benches/offline.toml temperature --corner tt --samples 0 --out build/temperature
-	grep -E ' C |_v = ' build/temperature/spec/temperature/tt/command.log
+	signoff sim benches/offline.toml temperature --corner $(subst $(space),$(comma),$(TEMPERATURE_CORNERS)) --samples 0 -j 3 --out build/temperature
+	for corner in $(TEMPERATURE_CORNERS); do \
+	  echo "== $$corner"; grep -E ' C |_v = ' build/temperature/spec/temperature/$$corner/command.log || exit 1; \
+	done
+	signoff sim signoff/core.toml tank_loss --corner tt --at temp=-40,27,85 -j 3 --out build/temperature/core
 
 # Two-tone IM3 and IIP3 of the 60 MHz setting at tt, outside CI, on the transistors and on the
 # model, side by side. The figures are printed even when a bench fails, and the status is passed on.

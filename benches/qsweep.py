@@ -4,8 +4,8 @@
 import math
 import sys
 
-from qbpf.calibration import (OnsetError, Window, figures_in_windows, flat, measured, onset, unresolved,
-                              write_points)
+from qbpf.calibration import (OnsetError, Window, figures_in_windows, flat, measured, onset, slope_at,
+                              unresolved, write_points)
 from qbpf.frequency import FrequencyError, set_frequency
 from qbpf.stage import (F0_TARGET_HZ, SWEEP_POINTS, SWEEP_START_HZ, SWEEP_STOP_HZ, Stage, control_range,
                         environment, report)
@@ -133,9 +133,22 @@ def main():
         return 1
     save()
 
+    # bandwidth slope at the setting, from the setting and its first point on each side
+    neighbours = {}
+    for offset in (-STEP_DOWN_V, 0.0, STEP_UP_V):
+        for point in points:
+            if point.resolved and point.stable and math.isclose(point.vq, setting.q + offset, abs_tol=1e-9):
+                neighbours[offset] = point
+    if len(neighbours) != 3:
+        report(sweeps=stage.sweeps)
+        print("the setting's neighbours on vq were not both measured", file=sys.stderr)
+        return 1
+    slope = slope_at([(point.vq, point.bw_hz) for point in neighbours.values()], setting.q)
+
     report(
         tune_v=setting.tune,
         vq_v=setting.q,
+        bw_slope_mhz_per_mv=slope / 1e9,
         vq_onset_v=found.unstable,
         vq_stable_v=found.stable,
         margin_mv=(found.unstable - setting.q) * 1e3,

@@ -29,6 +29,7 @@ def test_known_figures(calibration):
     assert tt.runs["tuning"].figures["slope_mhz_per_v"] == -3336.04
     assert tt.runs["qsweep"].figures["vq_onset_v"] == 0.837049
     assert tt.runs["qsweep"].figures["margin_mv"] == 41.25
+    assert tt.runs["qsweep"].figures["bw_slope_mhz_per_mv"] == 1.52
     assert [point.state for point in tt.points["tuning"]].count("unstable") == 2
     assert len(tt.points["qsweep"]) == 6
     assert slow_cold.runs["tuning"].figures["vq_v"] == 0.8874
@@ -47,8 +48,10 @@ def test_failed_run_is_kept_with_its_reason(calibration):
 def test_tables(calibration):
     tt, slow_cold = (" ".join(corner_table(corner)) for corner in calibration.corners)
     assert "- -3336 MHz/V" in tt and "- 0.2978 V" in tt and "- 0.8370 V" in tt and "- 41.2 mV" in tt
+    assert "- 1.52 MHz/mV" in tt
     assert "- -2476 MHz/V" in slow_cold and "- 0.8874 V" in slow_cold
-    assert slow_cold.count("- failed") == 2
+    # the failed qsweep run leaves its onset, margin and slope rows failed
+    assert slow_cold.count("- failed") == 3
 
 
 def test_page(calibration):

@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BENCHES = {
     "tuning": (("slope_mhz_per_v", "tune_v", "vq_v"), "tuning_points.txt"),
-    "qsweep": (("tune_v", "vq_v", "vq_onset_v", "margin_mv"), "qsweep_points.txt"),
+    "qsweep": (("tune_v", "vq_v", "vq_onset_v", "margin_mv", "bw_slope_mhz_per_mv"), "qsweep_points.txt"),
 }
 
 # Both benches run the same trim from the same start, so their settings must agree.
@@ -191,6 +191,8 @@ def corner_table(corner):
         ["vq of the setting", value(tuning, "vq_v", ".4f", "V"), "``tuning``"],
         ["vq at the onset of oscillation", value(qsweep, "vq_onset_v", ".4f", "V"), "``qsweep``"],
         ["Margin, onset less setting", value(qsweep, "margin_mv", ".1f", "mV"), "``qsweep``"],
+        ["Bandwidth slope against vq at the setting", value(qsweep, "bw_slope_mhz_per_mv", ".2f", "MHz/mV"),
+         "``qsweep``"],
     ]
     return list_table(["Figure", "Value", "Bench"], rows)
 
