@@ -310,3 +310,32 @@ ground, which converged on the right solution in both cases. The plain
 Newton start never converges on this stage and took a third of each run, so
 the first run goes straight to gmin stepping (``.option noopiter``). One
 sweep (op, 61 coarse and 121 fine points) now takes about 5 s of CPU.
+
+Varactors at L = 0.3 um on their budget
+---------------------------------------
+
+The first redraw kept 5 um fingers and shortened them to L = 0.3 um (128 a
+half). ``tank_loss`` read 2.43, 2.40 and 2.58 mS per half at tt, slow_cold and
+fast_hot, of which about 0.5 mS is not the varactors, so the varactors sat on
+or just over their 2 mS. A study of single fingers with the RF model
+(``benches/varactor_finger.py``) showed that the channel loss falls as L
+squared while the overlap capacitance does not shrink, so a shorter bank needs
+more fingers and less MIM for the same swing. At L = 0.2 um, 246 fingers a
+half and 0.6 pF less MIM, ``tank_loss`` reads 1.58, 1.63 and 1.63 mS.
+
+Q control centred on an assumed loss
+------------------------------------
+
+The first redesign of ``qctl`` was sized for a tail of about 2.7 mA at the
+3.45 GHz end at slow_cold, which the plan estimated for the real loss. The
+redrawn core lost less than that, and the stage with the RC core and the RF
+model set 60 MHz with 1.2 to 1.9 mA: vq sat at the bottom of its range
+(q_margin 0.67 to 0.78), the floor of 1.5 mA at fast_hot stopped the search
+for the top of the tuning range at 3.82 GHz, and at slow_cold the setting sat
+on the follower's knee, where the bandwidth moved 0.8 MHz per mV of vq
+(``signoff sim signoff/resonator.toml ac60 tune``). The cell was centred
+again on the measured currents: the floor now comes from a threshold current
+that barely moves over the corners, the follower's resistor was doubled for
+2.2 to 3.2 mA/V over the settings, and a second follower that turns on near
+the top of vq reaches the ceiling. The top of the tuning range at tt moved
+from 3.88 to 4.12 GHz and vq of the setting from 0.26 to 0.53 V.
