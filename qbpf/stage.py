@@ -1,7 +1,9 @@
 """Whole-stage decks for the command benches, run through signoff's header and netlist."""
 
 import os
+import re
 import sys
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -75,6 +77,12 @@ CONVERGENCE = CONVERGENCE_STEPS[0]
 # Plain Newton does converge from the last run's operating point, in a tenth of the time of gmin
 # stepping (1 s against 10 to 25 s at slow_cold), so a run that has one starts there.
 START_FROM_LAST = "* plain Newton from the last operating point"
+
+# Only a nearby operating point is a safe start. From a far one (vq moved from 0.90 to 0.52 V at
+# slow_cold) Newton, gmin and source stepping all failed and the transient operating point took
+# more than 25 minutes.
+NEAR_V = 0.05
+CONTROLS = re.compile(r"^\* controls: setting=(\S+) q=(\S+) vdd=(\S+) options=(\S+)$", re.M)
 OPERATING_POINT_FAILED = "The operating point could not be simulated"
 
 
@@ -114,6 +122,7 @@ class Stage:
         self.runs = 0
         self.sweeps = 0
         self.last_operating_point = None
+        self.last_controls = None
         self._write_spiceinit()
         self.varactor_fingers = self._write_netlist()
 
@@ -162,6 +171,7 @@ class Stage:
 * at slow_cold in a transient deck, and under KLU), so the supply, the tank and both control nodes
 * start from their driven values.
 .nodeset v(vdd)={vdd:.6g} v(xdut.tankp)={vdd:.6g} v(xdut.tankn)={vdd:.6g} v(vtune)={vdd - setting:.6g} v(vq)={q}
+* controls: setting={setting:.9g} q={q:.9g} vdd={vdd:.9g} options={zlib.crc32(options.encode()):08x}
 {NODESET_MARKER}
 
 {CONVERGENCE}
@@ -204,7 +214,8 @@ xdut inp inn outp outn vtune vq vdd vss resonator
         self.runs += 1
         label = f"{name}_{self.runs:03d}"
         steps = CONVERGENCE_STEPS if CONVERGENCE in deck_text else (CONVERGENCE,)
-        attempts = [(START_FROM_LAST, True)] if self.last_operating_point else []
+        controls = self._controls(deck_text)
+        attempts = [(START_FROM_LAST, True)] if self._near(controls) else []
         attempts += [(aid, False) for aid in steps]
         for attempt, (aid, start_from_last) in enumerate(attempts):
             name = label if attempt == 0 else f"{label}_retry{attempt}"
@@ -223,7 +234,26 @@ xdut inp inn outp outn vtune vq vdd vss resonator
                 continue
             if check and f"write {name}.raw" in text:
                 self.last_operating_point = read_node_voltages(self.workdir / f"{name}.raw")
+                self.last_controls = controls
             return result
+
+    @staticmethod
+    def _controls(deck_text):
+        """Setting, vq, VDD and the extra options of a stage deck, or None for another deck."""
+        match = CONTROLS.search(deck_text)
+        if match is None:
+            return None
+        setting, q, vdd, options = match.groups()
+        return float(setting), float(q), float(vdd), options
+
+    def _near(self, controls):
+        """True when the last operating point was found at controls close to these."""
+        if self.last_operating_point is None or controls is None or self.last_controls is None:
+            return False
+        *values, options = controls
+        *last_values, last_options = self.last_controls
+        return (options == last_options and values[2] == last_values[2]
+                and abs(values[0] - last_values[0]) <= NEAR_V and abs(values[1] - last_values[1]) <= NEAR_V)
 
     def _nodeset(self):
         """The last checked operating point as .nodeset lines: Newton then converges in a few steps."""

@@ -309,3 +309,20 @@ def test_a_failed_start_from_the_last_point_falls_back(corner, monkeypatch):
     stage.run(deck, "ac", check=True)
     assert [name for name, _ in calls] == ["ac_001", "ac_002", "ac_002_retry1"]
     assert ".option noopiter" in calls[2][1] and ".nodeset v(xdut.tankp)=1.185" not in calls[2][1]
+
+
+@pytest.mark.parametrize("setting, q, options, starts", [
+    (0.32, 0.62, "", True),
+    (0.40, 0.60, "", False),
+    (0.30, 0.50, "", False),
+    (0.30, 0.60, ".temp 85", False),
+])
+def test_only_a_near_operating_point_is_a_start(corner, monkeypatch, setting, q, options, starts):
+    calls = []
+    good = "isup = 1.0e-02\nicontrol = 3.0e-11\n"
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([good, good], calls))
+    stage = Stage("ac60")
+    stage.run(stage.deck(0.30, 0.60, OPERATING_POINT), "ac", check=True)
+    stage.run(stage.deck(setting, q, OPERATING_POINT, options=options), "ac", check=True)
+    assert (".nodeset v(xdut.tankp)=1.185" in calls[1][1]) == starts
+    assert (".option noopiter" in calls[1][1]) != starts
