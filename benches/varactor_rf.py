@@ -8,14 +8,9 @@ from qbpf.spice import SimulationError
 from qbpf.stage import report
 from qbpf.tankloss import F0_HZ, Core
 
-# The setting is searched on the core with its wiring resistance cut to 1e-4, so that a core whose
-# wiring loss keeps it from resonating still has one. Its capacitance stays as extracted.
-WIRING_LEFT = 1e-4
-
-
 def main():
     try:
-        result = Core("varactor_rf", wiring=WIRING_LEFT).measure_fingers()
+        result = Core("varactor_rf").measure_fingers()
     except SimulationError as error:
         print(f"varactor_rf failed: {error}", file=sys.stderr)
         return 1

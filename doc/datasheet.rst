@@ -12,8 +12,10 @@ An inductively degenerated cascode LNA drives a parallel LC tank. A
 cross-coupled NMOS pair cancels most of the tank's loss, and its tail
 current, set by vq, sets Q. Inversion-mode MOS varactors in an isolated
 p-well tune f0. A constant-gm bias feeds every block, and the Q control
-passes the tail a current that follows the pair's own need over supply and
-temperature. A differential source follower drives the mixer input.
+turns vq into a current through an rppd, adds a floor that barely moves over
+the corners, and mirrors the sum into the tail, so that the pair keeps its gm
+over supply and temperature. A differential source follower drives the mixer
+input.
 
 .. code-block:: text
 
@@ -42,13 +44,16 @@ Pins and operating conditions
      - V_tune = V(vdd) - V(vtune), 5 % to 95 % of VDD
      - varactor source, drain and body; higher V_tune gives lower f0
    * - ``vq``
-     - 5 % to 95 % of VDD, from ground
+     - 5 % to 95 % of VDD, from ``vss``
      - tail current, and so Q; higher vq gives a narrower band
    * - ``vdd``, ``vss``
      - 1.08 to 1.32 V
      - one supply, shared with logic
 
-Both controls are driven through 10 kohm in every bench. The stage works
+Both controls come from the SoC's DACs on the stage's own rails, so V_tune
+is referred to the ``vdd`` pin and vq to the ``vss`` pin. Every bench drives
+each control through 10 kohm from a source on its own pin and feeds both
+``vdd`` and ``vss`` through 0.5 ohm and 1 nH of package. The stage works
 from -40 to 85 C, and every figure below holds at the corners tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff,
 1.32 V, 85 C, bcs passives) unless it says otherwise. The tank, gate and
@@ -58,159 +63,13 @@ drawn core.
 Results
 -------
 
-The table comes from ``signoff run signoff/resonator.toml`` as ``.ci/run``
-ran it in a fresh clone of commit f5a90b7 on 2026-12-20. Every figure is on
-the transistors of all five leaves, with ``tank_core`` extracted from its
-layout (capacitance only) and the other four as schematics with estimated
-wire loads, except the model rows, which compare the Verilog-A model with
-those transistors. signoff's own table calls the figures "on the schematic"
-because four of the five leaves are schematics. Rows with one value hold at
-tt alone, as the specification states them, and the mismatch rows hold in 8
-fixed-seed samples at tt. Every binding row is met. Both stretch rows are
-missed, and ``signoff/pending`` lists them.
+RESULTS_TEXT
 
-.. list-table::
-   :header-rows: 1
+.. include:: results_resonator.rst
 
-   * - Row
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-     - Bench
-   * - Lowest f0 with 60 MHz settable
-     - at most 3.45 GHz
-     - 3.207 GHz
-     - 3.160 GHz
-     - 3.253 GHz
-     - ``tune``
-   * - Highest f0 with 60 MHz settable
-     - at least 3.75 GHz
-     - 3.991 GHz
-     - 3.867 GHz
-     - 4.090 GHz
-     - ``tune``
-   * - f0 at the 60 MHz setting
-     - 3.598 to 3.602 GHz
-     - 3.6000 GHz
-     - 3.6001 GHz
-     - 3.6003 GHz
-     - ``ac60``
-   * - -3 dB bandwidth at that setting
-     - 59 to 61 MHz
-     - 60.08 MHz
-     - 60.03 MHz
-     - 60.00 MHz
-     - ``ac60``
-   * - Gain, input pins to mixer load
-     - at least 8 dB
-     - 14.63 dB
-     - 11.32 dB
-     - 17.02 dB
-     - ``ac60``
-   * - Gain at f0 less gain at 3.1 GHz
-     - at least 22 dB
-     - 28.33 dB
-     - 27.73 dB
-     - 28.47 dB
-     - ``ac60``
-   * - Bandwidth over 1.08 to 1.32 V, controls held
-     - 45 to 80 MHz
-     - 56.71 to 60.08 MHz
-     -
-     -
-     - ``supply``
-   * - f0 distance from 3.6 GHz over 1.08 to 1.32 V
-     - at most 15 MHz
-     - 1.62 MHz
-     -
-     -
-     - ``supply``
-   * - Bandwidth at the 30 MHz setting
-     - 29 to 31 MHz
-     - 29.77 MHz
-     - 29.90 MHz
-     - 30.13 MHz
-     - ``ring30``
-   * - Ringing, late over early envelope after a step
-     - at most 0.5
-     - 0.024
-     - 0.024
-     - 0.023
-     - ``ring30``
-   * - Power at the 60 MHz setting
-     - at most 20 mW
-     - 12.34 mW
-     -
-     -
-     - ``power``
-   * - Tone gain at 3.6 GHz, -40 dBm, transient
-     - at least 8 dB
-     - 14.17 dB
-     - 10.91 dB
-     - 16.61 dB
-     - ``function``
-   * - 3.6 GHz tone over 3.1 GHz tone, transient
-     - at least 22 dB
-     - 27.57 dB
-     - 27.03 dB
-     - 27.82 dB
-     - ``function``
-   * - Gain in 8 mismatch samples
-     - at least 8 dB
-     - 14.22 to 14.83 dB
-     -
-     -
-     - ``ac60``
-   * - Rejection in 8 mismatch samples
-     - at least 22 dB
-     - 28.24 to 28.44 dB
-     -
-     -
-     - ``ac60``
-   * - Bias after 1 us and 100 us supply ramps, over forced-on
-     - 0.95 to 1.05
-     - 1.00
-     - 1.00
-     - 1.00
-     - ``startup``
-   * - Bias start-up time after the 1 us ramp
-     - at most 3 us
-     - 1.39 us
-     - 1.51 us
-     - 1.25 us
-     - ``startup``
-   * - Start-up branch current over loop current
-     - at most 0.02
-     - 0.0019
-     - 0.0006
-     - 0.0027
-     - ``startup``
-   * - Model peak gain less transistors', magnitude
-     - at most 1 dB
-     - 0.13 dB
-     - 0.12 dB
-     - 0.11 dB
-     - ``model``
-   * - Noise figure at the 60 MHz setting (stretch)
-     - at most 12 dB
-     - 13.09 dB
-     - 14.52 dB
-     - 11.99 dB
-     - ``noise``
-   * - IIP3 on the model (stretch)
-     - at least -25 dBm
-     - -25.38 dBm
-     -
-     -
-     - ``model``
+RESULTS_AFTER
 
-In the same run, ac60 at tt printed a supply current of 10.28 mA at the
-60 MHz setting and an S11 of -39.3 dB. The drawn core's own run
-(``signoff run signoff/core.toml``) passed DRC, LVS and core_f0_top, the
-resonance of the extracted core with the lumped tank inductor at V_tune = 5 %
-of VDD, at 4.045, 3.918 and 4.142 GHz (at least 3.75 GHz). The core covers
-8858 um^2.
+.. include:: results_core.rst
 
 .. image:: tank_core_layout.png
 

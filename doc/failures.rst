@@ -339,3 +339,18 @@ that barely moves over the corners, the follower's resistor was doubled for
 2.2 to 3.2 mA/V over the settings, and a second follower that turns on near
 the top of vq reaches the ceiling. The top of the tuning range at tt moved
 from 3.88 to 4.12 GHz and vq of the setting from 0.26 to 0.53 V.
+
+Model's tank measured at the Q control's floor
+----------------------------------------------
+
+The model bench takes the tank's own loss from a stage sweep with vq at
+zero, which turned the tail off with the first Q control. The present one
+keeps a floor of about 0.4 mA there, so that sweep holds part of the pair's
+negative conductance: in the sign-off run at tt it gave 3.09 mS against
+4.32 mS with the first core, the untrimmed model came out at 110 MHz, and
+the model's trim scaled the pair's current by 0.54 to reach 60 MHz. Its
+peak gain still agrees with the transistors' within 0.14 dB at every corner
+(model_gain), but its pair and tank parameters no longer stand for the
+transistors one by one, and its IIP3 rests on a pair scaled down by half.
+Not fixed yet: the tank's loss has to be measured with the tail truly off,
+for example by a block deck of the stage without ``qctl``.

@@ -18,32 +18,23 @@ The leaf cells are xschem schematics. The core, `tank_core` (the pair, its tail 
 
 The datasheet, `doc/datasheet.rst`, holds the results table of the last whole sign-off run, the pins and operating conditions, the figures that the SoC's calibration needs, the model, and what the 1.2 V supply changed. Each figure there names the run that made it and whether it comes from the model, the schematic or the extracted core.
 
-In the last whole run (`.ci/run` in a fresh clone of commit f5a90b7 on 2026-12-20, extracted core, every corner) every binding row is met and both configurations end in `SIGNOFF PASS`. The 60 MHz setting gives 14.6 dB of gain at tt and 11.3 dB at slow_cold, 27.7 dB of rejection at 3.1 GHz at worst, and the stage takes 12.3 mW at tt. The model's peak gain agrees with the transistors' within 0.13 dB at every corner. The two stretch rows are missed: the noise figure (14.5 dB at slow_cold against 12 dB) and IIP3 on the model (-25.4 dBm against -25 dBm). The whole `.ci/run` took 14 min 23 s of wall time on 8 cores.
+Every figure of the stage is simulated with `tank_core` extracted from its layout with resistance (`parasitics = "rc"`), the kit's RF model (`rfmode=1`) on each of its 492 varactor fingers, a temperature coefficient of 3.5e-3/K on every extracted wiring resistor, and the other four leaves as schematics. Both supply pins are fed through 0.5 ohm and 1 nH, V_tune is driven from the `vdd` pin and vq from the `vss` pin, each through 10 kohm.
+
+RESULTS_RUN
 
 ![60 MHz setting at three corners](doc/response_60mhz.png)
 
-The drawn core has its own configuration, `signoff/core.toml`, with DRC (the kit's KLayout deck), LVS (Magic and netgen) and core_f0_top, the resonance of the extracted core with the lumped tank inductor at V_tune = 5 % of VDD. Rows that are not met yet are listed in `signoff/pending`, which CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The drawn core has its own configuration, `signoff/core.toml`, with DRC (the kit's KLayout deck), LVS (Magic and netgen), core_f0_top (the resonance of the extracted core with the lumped tank inductor at V_tune = 5 % of VDD, at least 3.75 GHz) and tank_loss, a row of our own: the core's loss per half at 3.6 GHz with the tail off, at the V_tune where it resonates with the tank inductor, at most 3 mS. The port sees 0.010 ohm to the MIM plates, 0.073 ohm to the varactor gates and 0.90 ohm to the pair's gates (`doc/wiring.rst`). Rows that are not met yet are listed in `signoff/pending`, which CI prints. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ## Runs outside CI
 
-These runs are too long for CI, or need corners that CI does not cover. Each is a make target that runs `signoff sim` on `benches/offline.toml` (the stage as signed off, plus six crossing corners) and keeps its result in `doc/`. All were made on 2026-12-20 with the extracted core.
+These runs are too long for CI, or need corners that CI does not cover. Each is a make target that runs `signoff sim` on `benches/offline.toml` (the stage as signed off, plus the crossing corners) and keeps its result in `doc/`. The redrawn core with the RF model makes every run several times longer than with the first core, and not all of them have been made again yet; the table says which.
 
-| Target | What it runs | Result |
-|---|---|---|
-| `make temperature` | the 60 MHz setting found at tt, 1.2 V, 27 C, then -40 to 85 C with both controls held, and with vq held and V_tune set again for 3.6 GHz | 60.1 to 70.0 MHz with vq held, stable at every temperature; f0 moves about -2 MHz/K with both controls held (`doc/temperature.rst`) |
-| `make calibration` | tuning curve with vq held, and bandwidth against vq with f0 held at 3.6 GHz up to the onset of oscillation, at tt, slow_cold and fast_hot | tuning slope -3.34, -4.53 and -2.37 GHz/V at the 60 MHz setting; oscillation 41 to 46 mV of vq above it (`doc/calibration.rst`) |
-| `make plots` | ac60 at three corners, ring30, supply and model at tt, temperature at tt | the PNGs in `doc/` that the datasheet shows; f0 drift -1.96 MHz/K and +12.4 MHz/V with the controls held |
-| `make touchstone` | the two-port parameters of the 60 MHz setting at tt, 2.9 to 4.4 GHz | `build/stage_60mhz_tt.s2p` (not committed), checked against ac60's gain |
-| `make twotone` | two tones 10 MHz and 2 MHz apart at -50 and -45 dBm per tone, at tt, on the transistors and then on the model (`model` bench), side by side | IIP3 -24.95 to -25.49 dBm on the transistors and -24.75 to -25.38 dBm on the model, at most 0.21 dB apart, IM3 slopes 2.8 to 2.9 (`doc/linearity.rst`) |
-| `make crossings` | ac60, tune and startup at ss with bcs passives and 1.08 V, -40 C; ff with wcs at 1.08 V and 1.32 V, 85 C; ss with wcs at 1.08 V, 85 C; sf and fs at 1.2 V, 27 C | every row met, highest f0 down to 3.821 GHz (ff with wcs, 1.32 V) and lowest f0 up to 3.307 GHz (ss with bcs) (`doc/crossings.rst`) |
-| `make mismatch` | ac60 with 30 fixed-seed samples at tt | every sample trimmed and within its limits (`doc/mismatch.rst`) |
-| `make varactor-rf` | the tank's loss at 3.6 GHz with and without the kit's `rfmode=1` on the varactors (schematic, tt) | 8.90 and 23.72 mS per half, see below |
+OFFLINE_TABLE
 
 ## Open points
 
-- The kit's `rfmode=1` adds the MOS gate, bulk and junction resistances that the signed-off runs leave out. On the varactors it raises the tank's loss from 8.90 to 23.72 mS per half (schematic, one instance of 76 fingers, `make varactor-rf`) and by 4.9 mS per half on the extracted netlist, one device a finger (an exploration run). Almost all of it is the model's fixed gate-contact term of 40 ohm an instance. The distributed gate resistance of our 5 um fingers, contacted at both ends, adds only 0.4 mS. If the fixed term were real for every finger, the Q control would have to cancel about half as much loss again, and we have not checked that its range covers that. This needs the kit's documentation on that term before tape-out.
-- The noise figure is 13.1 dB at tt and 14.5 dB at slow_cold (sign-off run, extracted core), past its 12 dB stretch figure, because 3 dB of gain went to IIP3 (design failures, "IIP3 short of the stretch figure").
-- IIP3 is -25.4 dBm on the model at tt (sign-off run, model parameters from block benches on the extracted core), 0.4 dB short of the -25 dBm stretch figure, and the transistors with the extracted core agree within 0.21 dB at each spacing and level (`make twotone`). More IIP3 would cost gain and noise figure, as the noise figure above shows.
+OPEN_POINTS
 
 ## Setting up and running
 
