@@ -205,6 +205,6 @@ calibration: $(DEPS) netlists layout model
 	rm -rf build/calibration
 	mkdir -p build/calibration
 	printf '%s\n' $(CALIBRATION_CORNERS) | xargs -P 2 -I CORNER sh -c \
-	  'signoff sim benches/offline.toml tuning qsweep --corner CORNER --samples 0 -j 1 --out build/calibration/CORNER > build/calibration/CORNER.out 2>&1 || true'
+	  'signoff sim benches/offline.toml tuning qsweep --corner CORNER --samples 0 -j 2 --out build/calibration/CORNER > build/calibration/CORNER.out 2>&1 || true'
 	PYTHONPATH=. $(PYTHON) tools/plot_calibration.py build/calibration $(CALIBRATION_CORNERS) \
 	  --tuning doc/tuning_f0.png --bandwidth doc/bandwidth_vq.png --output doc/calibration.rst
