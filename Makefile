@@ -99,16 +99,16 @@ plots: $(DEPS) netlists layout model
 	signoff sim benches/offline.toml temperature --corner tt --samples 0 -j 2 --out $(SHEET)/temperature
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py response doc/response_60mhz.png \
 	  $(SHEET)/ac60/spec/ac60/tt $(SHEET)/ac60/spec/ac60/slow_cold $(SHEET)/ac60/spec/ac60/fast_hot \
-	  --note "extracted core: make plots (signoff sim ac60 at tt, slow_cold, fast_hot, last sweep of each)"
+	  --note "RC-extracted core, RF model: make plots (ac60)"
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py ringing doc/ringing_30mhz.png $(SHEET)/tt/spec/ring30/tt \
-	  --note "extracted core, tt 1.2 V 27 C: make plots (signoff sim ring30)"
+	  --note "RC-extracted core, RF model, tt: make plots (ring30)"
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py drift doc/drift.png \
 	  --supply $(SHEET)/tt/spec/supply/tt/supply_points.csv \
 	  --temperature $(SHEET)/temperature/spec/temperature/tt/temperature_points.csv \
-	  --note "extracted core, controls of the 60 MHz setting at tt 1.2 V 27 C: make plots (signoff sim supply; offline temperature)"
+	  --note "RC core, RF model, tt: make plots (supply, temperature)"
 	signoff sim signoff/resonator.toml model --corner tt --samples 0 -j 2 --out $(SHEET)/model
 	PYTHONPATH=. $(PYTHON) tools/plot_response.py model doc/model_response.png $(SHEET)/model/spec/model/tt \
-	  --note "model and extracted core, tt 1.2 V 27 C: make plots (signoff sim model)"
+	  --note "model and RC-extracted core, tt: make plots (model)"
 
 # drawn tank_core: Magic in batch writes build/layout, KLayout renders the committed PNG
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

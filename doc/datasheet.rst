@@ -77,10 +77,11 @@ Calibration
 -----------
 
 The SoC sets f0 with V_tune and then the bandwidth with vq. The controls
-interact a little (f0 falls a few MHz as vq rises), so the trim steps both
-together. The figures it needs come from ``make calibration`` and ``make
-plots`` (2026-12-20, extracted core), with ``doc/calibration.rst`` holding
-the full tables.
+interact a little (f0 moves a few MHz as vq moves), so the trim steps both
+together. The settings below come from ``ac60`` in the sign-off run at
+941153b (RC-extracted core with the RF model), and the bandwidth slope from
+the last sweeps of that run's trims, a secant over 3 to 33 mV of vq at the
+setting.
 
 .. list-table::
    :header-rows: 1
@@ -90,40 +91,31 @@ the full tables.
      - slow_cold
      - fast_hot
    * - V_tune at the 60 MHz setting
-     - 0.298 V
-     - 0.359 V
-     - 0.250 V
+     - 0.388 V
+     - 0.457 V
+     - 0.317 V
    * - vq at the 60 MHz setting
-     - 0.796 V
-     - 0.884 V
-     - 0.727 V
-   * - Tuning slope at that setting
-     - -3.34 GHz/V
-     - -4.53 GHz/V
-     - -2.37 GHz/V
-   * - vq at which the stage starts to oscillate (f0 held at 3.6 GHz)
-     - 0.837 V
-     - 0.929 V
-     - 0.768 V
-   * - Margin from the setting to that vq
-     - 41 mV
-     - 46 mV
-     - 41 mV
+     - 0.527 V
+     - 0.626 V
+     - 0.404 V
+   * - Bandwidth slope against vq at the setting
+     - -0.46 MHz/mV
+     - -0.48 MHz/mV
+     - -0.48 MHz/mV
+
+The tuning slope and the vq at which the stage starts to oscillate have not
+been measured again with the redrawn core: ``make calibration`` was last run
+on the first core (2026-12-20), and ``doc/calibration.rst`` with its two
+plots still shows that core, whose setting sat 41 to 46 mV of vq below the
+onset.
 
 With both controls held at the 60 MHz setting found at tt, 1.2 V and 27 C,
-f0 drifts by -1.96 MHz/K over -40 to 85 C and by +12.4 MHz/V over 1.08 to
-1.32 V, straight-line fits over five points each (``temperature`` and
-``supply`` benches in ``make plots``). Over the temperature range the drift
-is 245 MHz, so the SoC must recalibrate V_tune with temperature. With vq held
-and V_tune set again, the bandwidth stays within 60 to 70 MHz
-(``doc/temperature.rst``). The vq range should be limited below the onset
-above with room for the temperature and the tuning: at the top of the tuning
-range with vq held at its 3.6 GHz setting, the stage oscillates at tt and
-fast_hot (``doc/calibration.rst``).
-
-.. image:: tuning_f0.png
-
-.. image:: bandwidth_vq.png
+f0 drifts by -1.69 MHz/K over -40 to 85 C and by +2.7 MHz/V over 1.08 to
+1.32 V, straight-line fits over five points each (``make temperature`` and
+the sign-off run's ``supply`` bench). Over the temperature range the drift
+is 211 MHz, so the SoC must recalibrate V_tune with temperature. With vq held
+and V_tune set again, the bandwidth stays within 59.6 to 67.0 MHz at tt, ss
+and ff (``doc/temperature.rst``).
 
 .. image:: drift.png
 
@@ -264,8 +256,9 @@ follows the DC transfer, whose curvature is 15 to 34 % above the pair's at
 3.1 GHz), because its gm and follower gain are those at 3.6 GHz.
 
 The planted cascode fault, which leaves the LNA's tank cascodes one finger
-of their four, moves the model's gm from 4.938 to 1.340 mS at tt and the
-transistors' gain from 14.63 to 3.30 dB (``doc/design_review.rst``).
+of their four, moved the model's gm from 4.938 to 1.340 mS at tt and the
+transistors' gain from 14.63 to 3.30 dB on the first core
+(``doc/design_review.rst``). It fails the gain row in every CI run.
 
 What 1.2 V changed
 ------------------
@@ -276,18 +269,22 @@ thesis, University of Saskatchewan, 2004, sections 3.1.2 to 3.1.8), which ran
 from 1.8 V.
 
 - Stack headroom. Every stack lost a device's worth of voltage. The LNA's
-  cascode gates sit at VDD, the pair's tail works with about 0.33 V at
-  slow_cold, and the bias loop holds one diode per branch, because a PMOS
-  diode over an NMOS diode needs about 1.4 V at slow_cold.
+  cascode gates sit at VDD and the bias loop holds one diode per branch,
+  because a PMOS diode over an NMOS diode needs about 1.4 V at slow_cold. The
+  pair is 96 um wide, so that its Vgs stays low at the Q control's ceiling,
+  and the tail keeps 0.25 V above its Vdsat there at slow_cold (``make
+  qctl``, schematic).
 - Varactor type. The thesis used p+-to-n-well junction varactors with a
   C_max/C_min of 1.11 (section 3.1.4.4). With at most 1.2 V of reverse bias
   a junction gives even less, so the varactors here are inversion-mode NMOS
   in an isolated p-well with source, drain and body on ``vtune``. Their gate
   sits at the tank's common mode, which is VDD, so the control is referred
-  to VDD and a setting held against VDD holds f0 as the supply moves.
-- Tuning range. The thesis tuned f0 over about 150 MHz. Here ``tank_core``
-  spans 2.86 to 4.64 pF per half at typical over V_tune 0 to 1 V (the C-V
-  deck of ``make blocks``, schematic, without the drawn wiring), which gives
-  3.21 to 3.99 GHz with 60 MHz settable at both ends at tt. The price is a
-  steep C-V near the setting (about 3.3 GHz/V at tt), so the control needs
-  fine resolution, and a curved one, which sets much of the stage's IIP3.
+  to VDD and a setting held against VDD holds f0 as the supply moves. Such a
+  varactor at its threshold loses through its channel, so the gates are
+  0.2 um long (246 fingers of 5 um a half), which gives a Q of about 37 at the
+  setting with the kit's RF model (``make varactor-rf``).
+- Tuning range. The thesis tuned f0 over about 150 MHz. Here 60 MHz is
+  settable from 3.16 to 4.12 GHz at tt with the RC-extracted core and the RF
+  model (sign-off run). The price is a steep C-V near the setting, so the
+  control needs fine resolution, and a curved one, which sets much of the
+  stage's IIP3.

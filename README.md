@@ -30,11 +30,24 @@ The drawn core has its own configuration, `signoff/core.toml`, with DRC (the kit
 
 These runs are too long for CI, or need corners that CI does not cover. Each is a make target that runs `signoff sim` on `benches/offline.toml` (the stage as signed off, plus the crossing corners) and keeps its result in `doc/`. The redrawn core with the RF model makes every run several times longer than with the first core, and not all of them have been made again yet; the table says which.
 
-OFFLINE_TABLE
+| Target | What it runs | Result |
+|---|---|---|
+| `make temperature` | the 60 MHz setting found at 27 C and 1.2 V at tt, ss and ff, then -40 to 85 C with both controls held, and with vq held and V_tune set again for 3.6 GHz; `tank_loss` at -40, 27 and 85 C at tt | 59.6 to 67.0 MHz with vq held, stable at every temperature; f0 moves about -1.7 MHz/K with both controls held; the core's loss 1.67, 1.58 and 1.58 mS per half (`doc/temperature.rst`, 2026-12-21, RC core with the RF model) |
+| `make varactor-rf` | the extracted varactor fingers alone at the core's setting, with and without the kit's `rfmode=1`, at tt and slow_cold | 1.21 mS per half at tt and 1.33 mS at slow_cold with the RF model (Q of 37.6 and 32.4), 0.12 and 0.11 mS without it, at the V_tune where the core resonates at 3.6 GHz (2026-12-21, RC-extracted core) |
+| `make qctl` | the Q control with the bias and the core's schematic: tail against vq, the least margin over Vdsat of every device at slow_cold, and the tail with vq held over temperature and supply | floor 0.34 to 0.65 mA and ceiling 2.6 to 4.7 mA at 0.95 VDD over the CI corners, 2.2 to 3.2 mA/V over the settings, every device at least 65 mV above Vdsat at slow_cold (schematic, 2026-12-21) |
+| `make calibration` | tuning curve with vq held, and bandwidth against vq with f0 held at 3.6 GHz up to the onset of oscillation, at tt, slow_cold and fast_hot | not run again with the redrawn core: `doc/calibration.rst` and its plots still show the first core (2026-12-20). The bandwidth slope at the setting, from the last sweeps of the trims in the sign-off run, is 0.46, 0.48 and 0.48 MHz per mV of vq at tt, slow_cold and fast_hot |
+| `make plots` | ac60 at three corners, ring30, supply and model at tt, temperature at tt | PLOTS_RESULT |
+| `make touchstone` | the two-port parameters of the 60 MHz setting at tt, 2.9 to 4.4 GHz | not run again with the redrawn core |
+| `make twotone` | two tones 10 MHz and 2 MHz apart at -50 and -45 dBm per tone, at tt, on the transistors and then on the model | not run again: each of its four 500 ns transients would take hours with the RF model on 492 fingers. The last run, on the first core, is in `doc/linearity.rst` |
+| `make crossings` | ac60, tune and startup at six crossings of process, passives, supply and temperature | not run again with the redrawn core: `doc/crossings.rst` holds the first core's run |
+| `make mismatch` | ac60 with 30 fixed-seed samples at tt | not run again with the redrawn core: `doc/mismatch.rst` holds the first core's run; CI's 8 samples cover the redrawn one |
 
 ## Open points
 
-OPEN_POINTS
+- CPU time. CI_CPU_SENTENCE The varactors' RF model adds about 40 internal nodes to each of the 492 fingers, so every operating point takes seconds (tens of seconds at slow_cold when gmin stepping is needed) and each nanosecond of a transient about 10 s. The three transients a corner (`ring30`, `function` and the model bench's tone) and the trims dominate. A later machine with 2 cores would need about CI_TWO_CORE of wall time, past CI's 120 minutes, so cutting the CPU time is the next step before any other work.
+- The model bench measures the tank's own loss from a stage sweep with vq at zero, where the present Q control still gives about 0.4 mA of tail. The model's pair is then scaled by about 0.5 in its trim. Its peak gain still agrees with the transistors' (model_gain), but its IIP3 rests on that scaled pair (design failures, "Model's tank measured at the Q control's floor").
+- The noise figure (stretch) is 14.5 dB at slow_cold and 13.0 dB at tt, and IIP3 (stretch) on the model is -25.7 dBm at tt. Both wait for the varactor sections of the next step, which move the setting off the varactor step, and `make twotone` has not been run again with the redrawn core.
+- With both controls held f0 drifts about -1.7 MHz/K at tt (`make temperature`), because the setting sits on the steepest part of one varactor step. The SoC must follow it with V_tune. The next step spreads the bank over sections at offsets.
 
 ## Setting up and running
 
