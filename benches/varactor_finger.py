@@ -14,7 +14,8 @@ import numpy as np
 
 from qbpf.spice import SimulationError, read_wrdata, run_ngspice
 from qbpf.stage import control_range
-from qbpf.tankloss import F0_HZ, write_spiceinit
+from qbpf.stage import write_spiceinit
+from qbpf.tankloss import F0_HZ
 from qbpf.varactor import VaractorError, bank_figures, matched_count
 
 

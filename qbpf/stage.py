@@ -97,6 +97,19 @@ def environment(name):
     return value
 
 
+def write_spiceinit(workdir):
+    """One thread a run and the kit's compiled device models, in the run folder's .spiceinit."""
+    osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for model in OSDI_MODELS:
+        path = osdi / f"{model}.osdi"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+        lines.append(f"osdi {path}")
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    (Path(workdir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 def control_range(vdd):
     """A control is settable only inside 0..VDD with 5 % of the range left at each end."""
     return CONTROL_MARGIN * vdd, (1.0 - CONTROL_MARGIN) * vdd
@@ -127,15 +140,7 @@ class Stage:
         self.varactor_fingers = self._write_netlist()
 
     def _write_spiceinit(self):
-        osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck"]
-        for model in OSDI_MODELS:
-            path = osdi / f"{model}.osdi"
-            if not path.is_file():
-                raise SimulationError(f"{path} is missing")
-            lines.append(f"osdi {path}")
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        (self.workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
+        write_spiceinit(self.workdir)
 
     def _write_netlist(self):
         """The cells with the kit's RF model on every extracted varactor finger and the wiring's

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from qbpf.rfmode import FINGERS, is_varactor, is_wiring_resistor, logical_lines, with_core_losses
 from qbpf.spice import SimulationError, read_measures, run_ngspice
-from qbpf.stage import OSDI_MODELS, control_range, environment
+from qbpf.stage import control_range, environment, write_spiceinit
 
 F0_HZ = 3.6e9
 TANK_INDUCTANCE = "0.5n"
@@ -132,18 +132,6 @@ def varactor_fingers(text, rfmode):
     body = "\n".join(fingers["tankp"] + fingers["tankn"])
     subckt = f".subckt varactor_fingers tankp tankn vtune\n{body}\n.ends varactor_fingers\n"
     return subckt, len(fingers["tankp"]), len(fingers["tankn"])
-
-
-def write_spiceinit(workdir):
-    osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for model in OSDI_MODELS:
-        path = osdi / f"{model}.osdi"
-        if not path.is_file():
-            raise SimulationError(f"{path} is missing")
-        lines.append(f"osdi {path}")
-    Path(workdir).mkdir(parents=True, exist_ok=True)
-    (Path(workdir) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 @dataclass(frozen=True)
