@@ -236,8 +236,10 @@ from the review of the plan revised after it.
      - The tail's range spread over the vq span (2.2 to 3.2 mA/V over the
        settings); every stage deck feeds vss through 0.5 ohm and 1 nH and
        drives V_tune from the vdd pin and vq from the vss pin.
-     - Every stage bench (``qbpf/stage.py``); ``make calibration`` prints
-       the MHz per mV of vq.
+     - Every stage bench (``qbpf/stage.py``). The last sweeps of the trims
+       in the sign-off run at 941153b give 0.46 to 0.48 MHz per mV of vq at
+       the setting. ``make calibration`` prints the same slope, but has not
+       been run again with the redrawn core.
    * - 22
      - f0 drifts -1.96 MHz/K with both controls held, because the setting
        sits on one varactor step.
@@ -270,7 +272,10 @@ from the review of the plan revised after it.
      - major
      - Every extracted wiring resistor gets TC1 of 3.5e-3/K in the stage
        and core decks; the core's loss kept well under its budget.
-     - ``tank_loss`` at each corner's temperature; ``make temperature``.
+     - ``tank_loss`` at each corner's temperature, and at -40, 27 and 85 C
+       at tt in ``make temperature`` (1.67, 1.58 and 1.58 mS per half); the
+       bandwidth with vq held stays within 59.6 to 67.0 MHz at tt, ss and ff
+       from -40 to 85 C.
    * - 27
      - Neither planned source of the varactor offsets keeps DC current out
        of vtune.
