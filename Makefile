@@ -14,7 +14,7 @@ CELLS := lna tank_core follower bias qctl
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 DEPS := build/.deps
 
-.PHONY: all deps netlists model test main signoff blocks plots clean
+.PHONY: all deps netlists model test main signoff results blocks plots clean
 
 all: netlists model
 
@@ -53,6 +53,14 @@ main: $(DEPS) netlists layout model
 signoff: $(DEPS) netlists layout model
 	signoff run signoff/resonator.toml
 	signoff run signoff/core.toml
+
+# the datasheet's results tables from the last sign-off run in build/signoff; RUN names that run
+RUN ?= signoff run in build/signoff
+results:
+	$(PYTHON) tools/results_table.py signoff/resonator.toml build/signoff/resonator/spec/values.csv \
+	  --run "$(RUN)" --output doc/results_resonator.rst
+	$(PYTHON) tools/results_table.py signoff/core.toml build/signoff/core/spec/values.csv \
+	  --run "$(RUN)" --output doc/results_core.rst
 
 # block decks: plain ngspice at typical, each leaf as a plain .subckt
 blocks: netlists

@@ -58,7 +58,7 @@ make main     # installs the Python packages, builds the netlists, the drawn cor
 make test     # installs the Python packages and runs the tests of the measurement code
 ```
 
-`make main` prints f0, bandwidth, gain, rejection and S11 of the 60 MHz setting and then the power. `make signoff` runs `signoff run` on `signoff/resonator.toml` and `signoff/core.toml`, every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `make layout` draws the core into `build/layout/`, and `make layout-png` remakes its picture. `make blocks` runs the block decks (the junction areas that the kit gives the devices, and the varactor bank's C-V at 1.08 and 1.32 V), and `make model` compiles the Verilog-A model into `build/model/`. The runs outside CI are in the table above. CI runs `.ci/run`, which installs the packages, builds the netlists, the layout and the model, runs the tests and runs signoff on both configurations in a fresh clone.
+`make main` prints f0, bandwidth, gain, rejection and S11 of the 60 MHz setting and then the power. `make signoff` runs `signoff run` on `signoff/resonator.toml` and `signoff/core.toml`, every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `make results RUN="..."` then writes the datasheet's results tables from that run. `make layout` draws the core into `build/layout/`, and `make layout-png` remakes its picture. `make blocks` runs the block decks (the junction areas that the kit gives the devices, and the varactor bank's C-V at 1.08 and 1.32 V), `make qctl` the Q control's block decks, and `make model` compiles the Verilog-A model into `build/model/`. The runs outside CI are in the table above. CI runs `.ci/run`, which installs the packages, builds the netlists, the layout and the model, runs the tests and runs signoff on both configurations in a fresh clone.
 
 ## Layout of the repository
 
@@ -68,9 +68,9 @@ make test     # installs the Python packages and runs the tests of the measureme
 | `layout/` | the Magic script that draws `tank_core` |
 | `model/` | the Verilog-A model of the stage |
 | `spice/` | the stage `resonator`, with the LNA's input network (`front_end`) and the network on vtune (`tune_network`) as subcircuits of their own, and the lumped inductor models (Q = 10 at 3.6 GHz) |
-| `benches/` | the signoff benches (`tune`, `ac60`, `supply`, `ring30`, `power`, `noise`, `function`, `model` as Python command benches, `startup` and `resonance` as decks), the benches outside CI (`temperature`, `twotone`, `tuning`, `qsweep`, `touchstone`, and `benches/offline.toml`) and the block decks |
-| `qbpf/` | measurement code: AC figures, the trim search, the tune search, DFT, envelope, intermodulation and two-tone runs, noise figure, the stage deck, the model's fits and deck, calibration, drift, two-port conversion |
-| `tools/` | the plot scripts, the table writers of the crossing, mismatch and calibration runs, and the IIP3 comparison |
+| `benches/` | the signoff benches (`tune`, `ac60`, `supply`, `ring30`, `power`, `noise`, `function`, `model` and the core's `tank_loss` as Python command benches, `startup` and `resonance` as decks), the benches outside CI (`temperature`, `twotone`, `tuning`, `qsweep`, `touchstone`, `varactor_rf`, and `benches/offline.toml`), the varactor finger study (`varactor_finger.py`) and the block decks, among them the Q control's (`qctl_*.sp`) |
+| `qbpf/` | measurement code: AC figures, the trim search, the tune search, DFT, envelope, intermodulation and two-tone runs, noise figure, the stage deck, the extracted core with its RF model and wiring coefficient (`rfmode`), the core's loss (`tankloss`), the model's fits and deck, calibration, drift, two-port conversion |
+| `tools/` | the plot scripts, the table writers of the sign-off results, the crossing, mismatch and calibration runs, the IIP3 comparison, and the wiring resistance of the extracted core |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, the design failures, the results of the runs outside CI, plots |
