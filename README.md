@@ -44,7 +44,7 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 
 ## Open points
 
-- CPU time. CI_CPU_SENTENCE The varactors' RF model adds about 40 internal nodes to each of the 492 fingers, so every operating point takes seconds (tens of seconds at slow_cold when gmin stepping is needed) and each nanosecond of a transient about 10 s. The three transients a corner (`ring30`, `function` and the model bench's tone) and the trims dominate. A later machine with 2 cores would need about CI_TWO_CORE of wall time, past CI's 120 minutes, so cutting the CPU time is the next step before any other work.
+- CPU time. CI_CPU_SENTENCE The varactors' RF model adds about 40 internal nodes to each of the 492 fingers, so every operating point takes seconds (tens of seconds at slow_cold when gmin stepping is needed) and each nanosecond of a transient more than 5 s. The three transients a corner (`ring30`, `function` and the model bench's tone) and the trims dominate: one `ring30` run at tt in the last CI run took 16.7 minutes with all eight cores busy, a 10-sweep trim in 3.8 minutes and its 62 ns transient in 12.9 minutes. A later machine with 2 cores would need about CI_TWO_CORE of wall time, past CI's 120 minutes, so cutting the CPU time is the next step before any other work.
 - The model bench measures the tank's own loss from a stage sweep with vq at zero, where the present Q control still gives about 0.4 mA of tail. The model's pair is then scaled by about 0.5 in its trim. Its peak gain still agrees with the transistors' (model_gain), but its IIP3 rests on that scaled pair (design failures, "Model's tank measured at the Q control's floor").
 - The noise figure (stretch) is 14.5 dB at slow_cold and 13.0 dB at tt, and IIP3 (stretch) on the model is -25.7 dBm at tt. Both wait for the varactor sections of the next step, which move the setting off the varactor step, and `make twotone` has not been run again with the redrawn core.
 - With both controls held f0 drifts about -1.7 MHz/K at tt (`make temperature`), because the setting sits on the steepest part of one varactor step. The SoC must follow it with V_tune. The next step spreads the bank over sections at offsets.
