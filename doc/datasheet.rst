@@ -63,11 +63,22 @@ drawn core.
 Results
 -------
 
-RESULTS_TEXT
+The table below comes from ``signoff run signoff/resonator.toml`` as
+``.ci/run`` ran it in a fresh clone of commit 71dad43 on 2026-12-21. Every
+figure is on the transistors of all five leaves, with ``tank_core`` extracted
+from its layout with resistance, the kit's RF model on each of its varactor
+fingers, and the other four leaves as schematics with estimated wire loads.
+signoff's own table calls the figures "on the schematic" because four of the
+five leaves are schematics. Rows with one value hold at tt alone, as the
+specification states them, and the mismatch rows hold in 8 fixed-seed
+samples at tt. Every binding row is met. Both stretch rows are missed, and
+``signoff/pending`` lists them. The last row is one of our own.
 
 .. include:: results_resonator.rst
 
-RESULTS_AFTER
+In the same run, ac60 at tt printed a supply current of 10.03 mA at the
+60 MHz setting. The drawn core's own run (``signoff run signoff/core.toml``)
+passed DRC, LVS and both of its rows, and the core covers 5924 um^2:
 
 .. include:: results_core.rst
 
@@ -162,8 +173,7 @@ the 60 MHz setting and its neighbourhood, not for the whole tuning range.
 
 .. image:: model_response.png
 
-The model bench runs at every corner in CI. Its parameters in the same
-sign-off run were:
+The model bench runs at every corner in CI. Its parameters in the sign-off run of .ci/run in a fresh clone of commit 71dad43 on 2026-12-21 were:
 
 .. list-table::
    :header-rows: 1
@@ -178,30 +188,30 @@ sign-off run were:
      - 3.455 mS
      - 6.392 mS
      - LNA and input network, tank nodes held
-   * - Tank L, C (tail off), g_tank
-     - 1.017 nH, 1.924 pF, 4.32 mS
-     - 1.016 nH, 1.925 pF, 4.24 mS
-     - 1.017 nH, 1.922 pF, 4.36 mS
-     - stage with the tail off, LNA and follower divided out
+   * - Tank L, C (vq at zero), g_tank
+     - 1.016 nH, 1.922 pF, 3.09 mS
+     - 1.015 nH, 1.924 pF, 3.04 mS
+     - 1.015 nH, 1.924 pF, 3.03 mS
+     - stage with vq at zero, LNA and follower divided out
    * - Varactor C per half at the setting, slope
-     - 1.453 pF, 6.98 pF/V
-     - 1.229 pF, 9.12 pF/V
-     - 1.669 pF, 4.86 pF/V
+     - 2.115 pF, 7.94 pF/V
+     - 1.939 pF, 13.63 pF/V
+     - 2.222 pF, 6.49 pF/V
      - core with the tail off, driven from vtune
    * - Rest of the core, c_x2
-     - -1.17 pF/V^2
-     - -1.94 pF/V^2
-     - -0.58 pF/V^2
+     - -1.91 pF/V^2
+     - -14.91 pF/V^2
+     - -1.24 pF/V^2
      - core at the tail, AC at DC offsets
    * - Pair i_pair_max, v_pair (tanh)
-     - 0.867 mA, 0.241 V
-     - 0.676 mA, 0.191 V
-     - 1.024 mA, 0.281 V
+     - 0.678 mA, 0.153 V
+     - 0.669 mA, 0.148 V
+     - 0.788 mA, 0.171 V
      - core at the tail, DC transfer to 200 mV
    * - Tail current of the setting
-     - 1.390 mA
-     - 1.117 mA
-     - 1.621 mA
+     - 1.447 mA
+     - 1.148 mA
+     - 1.727 mA
      - the same
    * - Follower gain a_f at 3.6 GHz
      - 0.802
@@ -209,15 +219,28 @@ sign-off run were:
      - 0.814
      - follower into 200 fF
    * - Capacitance on vtune, c_tune
-     - 20.0 pF
-     - 21.8 pF
-     - 18.2 pF
+     - 20.9 pF
+     - 22.6 pF
+     - 19.1 pF
      - bypass and isolated well at 2 MHz
+   * - Untrimmed model f0, bandwidth
+     - 3.6016 GHz, 110.2 MHz
+     - 3.6012 GHz, 122.1 MHz
+     - 3.6009 GHz, 129.5 MHz
+   * - Trim: pair scale, V_tune less the transistors'
+     - 0.535, +0.4 mV
+     - 0.513, +0.2 mV
+     - 0.502, +0.3 mV
 
-Before its trim, the model already lands within 2 MHz of 3.6 GHz and within
-2 MHz of 60 MHz at every corner. The trim then scales the pair's current by
-0.99 to 1.00 and moves V_tune by less than 0.6 mV. Its results against the
-transistors:
+The model's trim no longer leaves its parameters as measured. The tank's
+own loss comes from a stage sweep with vq at zero, where the present Q
+control still gives its floor of about 0.4 mA of tail, so g_tank holds part
+of the pair's negative conductance and the untrimmed model is narrower in
+loss than the stage. The trim then scales the pair's current by about 0.5 to
+reach 60 MHz. The peak gain still agrees, but the model's compression at the
+-40 dBm tone reads 0.8 dB against the transistors' 0.15 dB, and its IIP3
+rests on that scaled pair (design failures, "Model's tank measured at the Q
+control's floor"). Its results against the transistors, in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -227,33 +250,32 @@ transistors:
      - slow_cold
      - fast_hot
    * - Peak gain, model
-     - 14.76 dB
-     - 11.44 dB
-     - 17.13 dB
+     - 14.75 dB
+     - 11.43 dB
+     - 17.12 dB
    * - Peak gain, transistors
      - 14.63 dB
-     - 11.32 dB
-     - 17.02 dB
+     - 11.34 dB
+     - 16.98 dB
    * - Gain at the -40 dBm tone less small-signal gain, transistors
-     - -0.12 dB
-     - -0.14 dB
      - -0.15 dB
+     - -0.13 dB
+     - -0.20 dB
    * - The same, model
-     - -0.38 dB
-     - -0.30 dB
-     - -0.36 dB
+     - -0.84 dB
+     - -1.49 dB
+     - -1.05 dB
    * - IIP3, model, worst of both spacings and levels
-     - -25.38 dBm
-     -
+     - -25.71 dBm
+     - 
      -
 
-The transistors' IIP3 at tt, from ``make twotone`` (2026-12-20, extracted
-core), is -24.95 to -25.49 dBm, and the model reads at most 0.21 dB above it
-at any spacing or level (``doc/linearity.rst``). The model compresses a
-little more than the transistors at the -40 dBm tone, because its pair
-follows the DC transfer, whose curvature is 15 to 34 % above the pair's at
-3.6 GHz. Away from the band the model's response reads high (3.3 dB at
-3.1 GHz), because its gm and follower gain are those at 3.6 GHz.
+The transistors' IIP3 has not been simulated with the redrawn core: ``make
+twotone`` was last run on the first core (2026-12-20, capacitance-only
+extraction, no RF model), where it read -24.95 to -25.49 dBm and the model
+of that core read at most 0.21 dB above it (``doc/linearity.rst``). Away
+from the band the model's response reads high, because its gm and follower
+gain are those at 3.6 GHz.
 
 The planted cascode fault, which leaves the LNA's tank cascodes one finger
 of their four, moved the model's gm from 4.938 to 1.340 mS at tt and the

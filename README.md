@@ -20,7 +20,7 @@ The datasheet, `doc/datasheet.rst`, holds the results table of the last whole si
 
 Every figure of the stage is simulated with `tank_core` extracted from its layout with resistance (`parasitics = "rc"`), the kit's RF model (`rfmode=1`) on each of its 492 varactor fingers, a temperature coefficient of 3.5e-3/K on every extracted wiring resistor, and the other four leaves as schematics. Both supply pins are fed through 0.5 ohm and 1 nH, V_tune is driven from the `vdd` pin and vq from the `vss` pin, each through 10 kohm.
 
-RESULTS_RUN
+In the last whole run (`.ci/run` in a fresh clone of commit 71dad43 on 2026-12-21, every corner) every binding row and both rows of our own are met, and both configurations end in `SIGNOFF PASS`. The 60 MHz setting gives 14.6 dB of gain at tt, 11.3 dB at slow_cold and 17.0 dB at fast_hot, 27.7 dB of rejection at 3.1 GHz at worst, and the stage takes 12.0 mW at tt. At every corner 60 MHz is settable at least from 3.16 to 4.05 GHz, with q_margin at least 0.22. The model's peak gain agrees with the transistors' within 0.14 dB at every corner. The two stretch rows are missed: the noise figure (14.5 dB at slow_cold against 12 dB) and IIP3 on the model (-25.7 dBm against -25 dBm). Its spec check on the stage alone took 61 minutes of wall time with the 8 cores busy most of the time; the CPU minutes of the whole `.ci/run` were not yet counted when this was written.
 
 ![60 MHz setting at three corners](doc/response_60mhz.png)
 
@@ -36,7 +36,7 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 | `make varactor-rf` | the extracted varactor fingers alone at the core's setting, with and without the kit's `rfmode=1`, at tt and slow_cold | 1.21 mS per half at tt and 1.33 mS at slow_cold with the RF model (Q of 37.6 and 32.4), 0.12 and 0.11 mS without it, at the V_tune where the core resonates at 3.6 GHz (2026-12-21, RC-extracted core) |
 | `make qctl` | the Q control with the bias and the core's schematic: tail against vq, the least margin over Vdsat of every device at slow_cold, and the tail with vq held over temperature and supply | floor 0.34 to 0.65 mA and ceiling 2.6 to 4.7 mA at 0.95 VDD over the CI corners, 2.2 to 3.2 mA/V over the settings, every device at least 65 mV above Vdsat at slow_cold (schematic, 2026-12-21) |
 | `make calibration` | tuning curve with vq held, and bandwidth against vq with f0 held at 3.6 GHz up to the onset of oscillation, at tt, slow_cold and fast_hot | not run again with the redrawn core: `doc/calibration.rst` and its plots still show the first core (2026-12-20). The bandwidth slope at the setting, from the last sweeps of the trims in the sign-off run, is 0.46, 0.48 and 0.48 MHz per mV of vq at tt, slow_cold and fast_hot |
-| `make plots` | ac60 at three corners, ring30, supply and model at tt, temperature at tt | PLOTS_RESULT |
+| `make plots` | ac60 at three corners, ring30, supply and model at tt, temperature at tt | the PNGs in `doc/` were drawn by the target's plot commands from the outputs of the sign-off run at 941153b (same circuit and benches as 71dad43) and of `make temperature`; the target itself was not run again |
 | `make touchstone` | the two-port parameters of the 60 MHz setting at tt, 2.9 to 4.4 GHz | not run again with the redrawn core |
 | `make twotone` | two tones 10 MHz and 2 MHz apart at -50 and -45 dBm per tone, at tt, on the transistors and then on the model | not run again: each of its four 500 ns transients would take hours with the RF model on 492 fingers. The last run, on the first core, is in `doc/linearity.rst` |
 | `make crossings` | ac60, tune and startup at six crossings of process, passives, supply and temperature | not run again with the redrawn core: `doc/crossings.rst` holds the first core's run |
@@ -44,7 +44,7 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 
 ## Open points
 
-- CPU time. CI_CPU_SENTENCE The varactors' RF model adds about 40 internal nodes to each of the 492 fingers, so every operating point takes seconds (tens of seconds at slow_cold when gmin stepping is needed) and each nanosecond of a transient more than 5 s. The three transients a corner (`ring30`, `function` and the model bench's tone) and the trims dominate: one `ring30` run at tt in the last CI run took 16.7 minutes with all eight cores busy, a 10-sweep trim in 3.8 minutes and its 62 ns transient in 12.9 minutes. A later machine with 2 cores would need about CI_TWO_CORE of wall time, past CI's 120 minutes, so cutting the CPU time is the next step before any other work.
+- CPU time. The stage's spec check alone took 61 minutes of wall time on 8 busy cores in the last run, so the whole `.ci/run` is several times over the budget of 100 CPU minutes (aim 60). The varactors' RF model adds about 40 internal nodes to each of the 492 fingers, so every operating point takes seconds (tens of seconds at slow_cold when gmin stepping is needed) and each nanosecond of a transient more than 5 s. The three transients a corner (`ring30`, `function` and the model bench's tone) and the trims dominate: one `ring30` run at tt in the last CI run took 16.7 minutes with all eight cores busy, a 10-sweep trim in 3.8 minutes and its 62 ns transient in 12.9 minutes. A later machine with 2 cores would need several hours of wall time, past CI's 120 minutes, so cutting the CPU time is the next step before any other work.
 - The model bench measures the tank's own loss from a stage sweep with vq at zero, where the present Q control still gives about 0.4 mA of tail. The model's pair is then scaled by about 0.5 in its trim. Its peak gain still agrees with the transistors' (model_gain), but its IIP3 rests on that scaled pair (design failures, "Model's tank measured at the Q control's floor").
 - The noise figure (stretch) is 14.5 dB at slow_cold and 13.0 dB at tt, and IIP3 (stretch) on the model is -25.7 dBm at tt. Both wait for the varactor sections of the next step, which move the setting off the varactor step, and `make twotone` has not been run again with the redrawn core.
 - With both controls held f0 drifts about -1.7 MHz/K at tt (`make temperature`), because the setting sits on the steepest part of one varactor step. The SoC must follow it with V_tune. The next step spreads the bank over sections at offsets.
