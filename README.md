@@ -20,7 +20,7 @@ The datasheet, `doc/datasheet.rst`, holds the results table of the last whole si
 
 Every figure of the stage is simulated with `tank_core` extracted from its layout with resistance (`parasitics = "rc"`), the kit's RF model (`rfmode=1`) on each of its 492 varactor fingers, a temperature coefficient of 3.5e-3/K on every extracted wiring resistor, and the other four leaves as schematics. Both supply pins are fed through 0.5 ohm and 1 nH, V_tune is driven from the `vdd` pin and vq from the `vss` pin, each through 10 kohm.
 
-In the last whole run (`.ci/run` in a fresh clone of commit 71dad43 on 2026-12-21, every corner) every binding row and both rows of our own are met, and both configurations end in `SIGNOFF PASS`. The 60 MHz setting gives 14.6 dB of gain at tt, 11.3 dB at slow_cold and 17.0 dB at fast_hot, 27.7 dB of rejection at 3.1 GHz at worst, and the stage takes 12.0 mW at tt. At every corner 60 MHz is settable at least from 3.16 to 4.05 GHz, with q_margin at least 0.22. The model's peak gain agrees with the transistors' within 0.14 dB at every corner. The two stretch rows are missed: the noise figure (14.5 dB at slow_cold against 12 dB) and IIP3 on the model (-25.7 dBm against -25 dBm). Its spec check on the stage alone took 61 minutes of wall time with the 8 cores busy most of the time; the CPU minutes of the whole `.ci/run` were not yet counted when this was written.
+In the last whole run (`.ci/run` in a fresh clone of commit 71dad43 on 2026-12-21, every corner) every binding row and both rows of our own are met, and both configurations end in `SIGNOFF PASS`. The 60 MHz setting gives 14.6 dB of gain at tt, 11.3 dB at slow_cold and 17.0 dB at fast_hot, 27.7 dB of rejection at 3.1 GHz at worst, and the stage takes 12.0 mW at tt. At every corner 60 MHz is settable at least from 3.16 to 4.05 GHz, with q_margin at least 0.22. The model's peak gain agrees with the transistors' within 0.14 dB at every corner. The two stretch rows are missed: the noise figure (14.5 dB at slow_cold against 12 dB) and IIP3 on the model (-25.7 dBm against -25 dBm). The whole `.ci/run` took about 74 minutes of wall time on 8 cores, 61 of them in the stage's spec check with the cores busy most of the time; its CPU minutes were not counted exactly.
 
 ![60 MHz setting at three corners](doc/response_60mhz.png)
 
