@@ -122,7 +122,7 @@ plots: $(DEPS) netlists layout model
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout layout-png varactor-rf
+.PHONY: layout layout-png varactor-rf merge-check
 
 layout:
 	rm -f build/layout/*.mag build/layout/*.gds
@@ -138,6 +138,12 @@ layout-png: layout
 varactor-rf: $(DEPS) netlists layout model
 	rm -rf build/varactor_rf
 	signoff sim benches/offline.toml varactor_rf --corner tt,slow_cold --samples 0 -j 2 --out build/varactor_rf
+
+# tank_loss with the varactor rows merged against every finger on its own, at every corner
+merge-check: $(DEPS) netlists layout
+	rm -rf build/merge_check
+	TANK_LOSS_FULL=1 signoff sim signoff/core.toml tank_loss --corner tt,slow_cold,fast_hot -j 3 --out build/merge_check
+	grep -h -E 'merge_error_pct' build/merge_check/spec/tank_loss/*/command.log
 
 clean:
 	rm -rf build

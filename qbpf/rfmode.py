@@ -1,23 +1,30 @@
 """The extracted tank_core with the losses that Magic and the kit's default model leave out."""
 
 import re
+from pathlib import Path
 from typing import NamedTuple
 
 from qbpf.spice import SimulationError
 
-VARACTOR_NET = re.compile(r"vtune(__\S+)?$")
+# the varactors' isolated p-well is tied to vtune, so its pieces carry that name
+WELL_NET = "vtune"
 FINGERS = re.compile(r"\b(ng|nf)=(\S+)", re.I)
+MULTIPLIER = re.compile(r"\bm=(\S+)", re.I)
 RFMODE = re.compile(r"\brfmode=", re.I)
 TEMPERATURE_COEFFICIENT = re.compile(r"\btc1\s*=", re.I)
+JUNCTION = re.compile(r"^(ad|as|pd|ps)=", re.I)
 
 # aluminium wiring, per kelvin from the simulator's nominal temperature
 WIRING_TC1 = 3.5e-3
+
+SCHEMATIC = Path(__file__).resolve().parents[1] / "build" / "netlists" / "tank_core.spice"
 
 
 class CoreNetlist(NamedTuple):
     text: str
     varactors: int
     resistors: int
+    instances: int = 0
 
 
 def logical_lines(text):
@@ -31,13 +38,17 @@ def logical_lines(text):
     return lines
 
 
+def net(node):
+    """The net of an extracted node: Magic names the RC pieces of net N as N__suffix."""
+    return node.split("__")[0]
+
+
 def is_varactor(line):
-    """An sg13_lv_nmos instance whose drain, source and body all sit on vtune (or its RC pieces)."""
+    """An sg13_lv_nmos instance whose body sits on the isolated well (vtune or one of its RC pieces)."""
     tokens = line.split()
     if len(tokens) < 6 or not tokens[0][:1].upper() == "X" or tokens[5].lower() != "sg13_lv_nmos":
         return False
-    drain, _, source, body = tokens[1:5]
-    return all(VARACTOR_NET.match(net) for net in (drain, source, body))
+    return net(tokens[4]) == WELL_NET
 
 
 def is_wiring_resistor(line):
@@ -46,33 +57,87 @@ def is_wiring_resistor(line):
     return len(tokens) >= 4 and tokens[0][:1].upper() == "R"
 
 
-def with_core_losses(text, rfmode=True):
+def merge_key(tokens):
+    """Fingers in parallel: one gate node, drain, source and body on the same nets, the same size."""
+    _, drain, gate, source, body, model, *parameters = tokens
+    size = tuple(sorted(p.lower() for p in parameters if not JUNCTION.match(p)))
+    return gate, net(drain), net(source), net(body), model.lower(), size
+
+
+def with_core_losses(text, rfmode=True, merge=True):
     """The extracted core with its wiring resistors following temperature and, with ``rfmode``, its
     varactor fingers on the kit's RF model.
 
     Every bare resistor gets tc1 = 3.5e-3/K. With ``rfmode`` every varactor finger gets rfmode=1, and a
     netlist without one fails. The kit's gate and body terms are per instance, so a multi-finger
     varactor would get them once for all its fingers; such a device is refused rather than given a
-    false Q. Returns the text with the counts of varactors and resistors changed.
+    false Q. With ``merge`` the fingers of each group in parallel (see merge_key) become one instance
+    with m equal to their count, on the terminals of the group's middle finger, because the RF model's
+    NQS nodes make hundreds of separate fingers slow. Returns the text with the number of fingers on
+    the RF model, the number of resistors changed and the number of varactor instances written.
     """
     out = []
-    varactors = 0
+    groups = {}
     resistors = 0
     for line in logical_lines(text):
         if rfmode and is_varactor(line):
             fingers = FINGERS.search(line)
             if fingers and fingers.group(2) not in ("1", "1.0"):
                 raise SimulationError(f"multi-finger varactor, rfmode=1 would be wrong on it: {line.strip()}")
-            if RFMODE.search(line):
-                raise SimulationError(f"varactor already carries rfmode: {line.strip()}")
-            line = line.rstrip() + " rfmode=1"
-            varactors += 1
-        elif is_wiring_resistor(line):
+            if RFMODE.search(line) or MULTIPLIER.search(line):
+                raise SimulationError(f"varactor already carries rfmode or m: {line.strip()}")
+            tokens = line.split()
+            key = merge_key(tokens) if merge else (tokens[0],)
+            if key not in groups:
+                groups[key] = []
+                out.append(key)
+            groups[key].append(line.rstrip())
+            continue
+        if is_wiring_resistor(line):
             if TEMPERATURE_COEFFICIENT.search(line):
                 raise SimulationError(f"wiring resistor already carries tc1: {line.strip()}")
             line = line.rstrip() + f" tc1={WIRING_TC1:g}"
             resistors += 1
         out.append(line)
-    if rfmode and varactors == 0:
+    if rfmode and not groups:
         raise SimulationError("no varactor finger found for rfmode=1")
-    return CoreNetlist("\n".join(out) + "\n", varactors, resistors)
+
+    # each group stands where its first finger stood
+    lines = []
+    for item in out:
+        if isinstance(item, str):
+            lines.append(item)
+            continue
+        group = groups[item]
+        middle = group[(len(group) - 1) // 2]
+        lines.append(middle + (f" m={len(group)}" if len(group) > 1 else "") + " rfmode=1")
+    varactors = sum(len(group) for group in groups.values())
+    return CoreNetlist("\n".join(lines) + "\n", varactors, resistors, len(groups))
+
+
+def drawn_fingers(schematic=None):
+    """Varactor fingers of the core's schematic netlist: fingers times m of each device in the well."""
+    path = Path(schematic) if schematic is not None else SCHEMATIC
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing: make netlists")
+    total = 0
+    for line in logical_lines(path.read_text()):
+        if not is_varactor(line):
+            continue
+        fingers = FINGERS.search(line)
+        multiplier = MULTIPLIER.search(line)
+        try:
+            total += round(float(fingers.group(2)) if fingers else 1) * round(float(multiplier.group(1)) if multiplier else 1)
+        except ValueError:
+            raise SimulationError(f"unreadable finger count: {line.strip()}") from None
+    if total == 0:
+        raise SimulationError(f"no varactor in {path}")
+    return total
+
+
+def check_fingers(core, schematic=None):
+    """Refuse a written core whose fingers on the RF model are not the drawn count."""
+    drawn = drawn_fingers(schematic)
+    if core.varactors != drawn:
+        raise SimulationError(f"{core.varactors} varactor fingers got the RF model, the schematic draws {drawn}")
+    return core

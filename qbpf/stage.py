@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from qbpf import acfigures
-from qbpf.rfmode import with_core_losses
+from qbpf.rfmode import check_fingers, with_core_losses
 from qbpf.spice import SimulationError, read_measures, read_node_voltages, read_wrdata, run_ngspice
 from qbpf.trim import TrimError, trim
 
@@ -143,9 +143,9 @@ class Stage:
         write_spiceinit(self.workdir)
 
     def _write_netlist(self):
-        """The cells with the kit's RF model on every extracted varactor finger and the wiring's
-        temperature coefficient on every extracted resistor; decks include this copy."""
-        text, fingers, _ = with_core_losses(Path(self.netlist).read_text())
+        """The cells with the kit's RF model on every extracted varactor finger, parallel fingers merged,
+        and the wiring's temperature coefficient on every extracted resistor; decks include this copy."""
+        text, fingers, _, _ = check_fingers(with_core_losses(Path(self.netlist).read_text()))
         self.workdir.mkdir(parents=True, exist_ok=True)
         path = self.workdir / "cells_rf.spice"
         path.write_text(text)

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from qbpf.rfmode import FINGERS, is_varactor, is_wiring_resistor, logical_lines, with_core_losses
+from qbpf.rfmode import FINGERS, check_fingers, is_varactor, is_wiring_resistor, logical_lines, with_core_losses
 from qbpf.spice import SimulationError, read_measures, run_ngspice
 from qbpf.stage import control_range, environment, write_spiceinit
 
@@ -142,6 +142,7 @@ class CoreLoss:
     varactors: int
     resistors: int
     runs: int
+    loss_full: float | None = None
 
 
 @dataclass(frozen=True)
@@ -171,7 +172,8 @@ class Core:
 
         self.extracted = Path(environment("SIGNOFF_NETLIST")).read_text()
         scaled = wiring_scaled(self.extracted, wiring) if wiring != 1.0 else self.extracted
-        rf = with_core_losses(scaled)
+        rf = check_fingers(with_core_losses(scaled))
+        full = with_core_losses(scaled, merge=False)
         plain = with_core_losses(scaled, rfmode=False)
         # Without wiring resistance the figure would miss most of the loss, so a
         # capacitance-only extraction is refused.
@@ -179,9 +181,10 @@ class Core:
             raise SimulationError("the netlist holds no wiring resistor: extract tank_core with parasitics = \"rc\"")
         self.varactors = rf.varactors
         self.resistors = rf.resistors
-        self.netlists = {"rf": self.workdir / "tank_core_rf.spice", "plain": self.workdir / "tank_core_plain.spice"}
-        self.netlists["rf"].write_text(rf.text)
-        self.netlists["plain"].write_text(plain.text)
+        self.netlists = {}
+        for name, netlist in (("rf", rf), ("full", full), ("plain", plain)):
+            self.netlists[name] = self.workdir / f"tank_core_{name}.spice"
+            self.netlists[name].write_text(netlist.text)
         self.runs = 0
         self.susceptances = {}
 
@@ -248,12 +251,17 @@ echo "z_im = $&z_im"
             raise SimulationError(f"V_tune for 3.6 GHz not found: {error}{self._nearest()}") from None
         return tune
 
-    def measure(self):
-        """The core's loss per half at its setting, with the varactors' RF model and without."""
+    def measure(self, full=False):
+        """The core's loss per half at its setting, with the varactors' RF model and without.
+
+        The setting and the loss come from the netlist with parallel fingers merged. With ``full`` the
+        loss is taken once more at that setting with every finger an instance of its own.
+        """
         tune = self.setting()
         loss = loss_per_half(self.impedance(tune, "rf", inductor=False))
         loss_rf_off = loss_per_half(self.impedance(tune, "plain", inductor=False))
-        return CoreLoss(tune, loss, loss_rf_off, self.varactors, self.resistors, self.runs)
+        loss_full = loss_per_half(self.impedance(tune, "full", inductor=False)) if full else None
+        return CoreLoss(tune, loss, loss_rf_off, self.varactors, self.resistors, self.runs, loss_full)
 
     def measure_fingers(self):
         """The varactor fingers' own loss and capacitance per half at the core's setting, no wiring."""

@@ -1,6 +1,9 @@
 import pytest
 
-from qbpf.rfmode import WIRING_TC1, is_varactor, is_wiring_resistor, with_core_losses
+import re
+from pathlib import Path
+
+from qbpf.rfmode import WIRING_TC1, check_fingers, drawn_fingers, is_varactor, is_wiring_resistor, with_core_losses
 from qbpf.spice import SimulationError, read_measures, run_ngspice
 
 EXTRACTED = """* tank_core, extracted by Magic
@@ -20,7 +23,8 @@ XR1 vdd bias rppd w=0.5u l=2u
 
 
 def test_only_the_varactor_fingers_get_the_rf_model():
-    text, count, _ = with_core_losses(EXTRACTED)
+    text, count, _, instances = with_core_losses(EXTRACTED)
+    assert instances == 2
     assert count == 2
     lines = {line.split()[0]: line for line in text.splitlines() if line[:1] in "XR"}
     assert lines["X0"].endswith(" rfmode=1")
@@ -34,8 +38,113 @@ def test_body_off_vtune_is_no_varactor():
     assert is_varactor("X9 vtune__a tankp vtune__b vtune__c sg13_lv_nmos w=5u l=0.5u")
 
 
+def test_a_varactor_is_found_by_its_body_on_the_well():
+    # a section whose source and drain sit at an offset is still in the well
+    assert is_varactor("X9 voff1__a tankp voff1__b vtune__c sg13_lv_nmos w=5u l=0.2u")
+    assert not is_varactor("X9 vtune__a tankp vtune__b voff1 sg13_lv_nmos w=5u l=0.2u")
+    assert not is_varactor("X9 vtune tankp vtune vtune sg13_lv_pmos w=5u l=0.2u")
+
+
+# merging the fingers of a row
+def rows(halves=("tankp", "tankn"), rows_per_half=3, fingers_per_row=5, channel=lambda row, finger: "vtune"):
+    """An extracted bank as Magic writes it: one gate node a row, a channel piece a finger."""
+    lines = []
+    for half in halves:
+        for row in range(rows_per_half):
+            for finger in range(fingers_per_row):
+                index = len(lines)
+                piece = f"{channel(row, finger)}__label2xt{index}"
+                lines.append(f"X{index} {piece} {half}__label0xt{row} {piece} vtune__label2xt{500 + index} "
+                             f"sg13_lv_nmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.2u pre_layout=0")
+    return "\n".join(lines) + "\n"
+
+
+def test_fingers_of_a_row_become_one_instance():
+    core = with_core_losses(rows())
+    assert (core.varactors, core.instances) == (30, 6)
+    merged = [line for line in core.text.splitlines() if line.startswith("X")]
+    assert len(merged) == 6
+    # the middle finger of the first row carries the row
+    assert merged[0] == ("X2 vtune__label2xt2 tankp__label0xt0 vtune__label2xt2 vtune__label2xt502 sg13_lv_nmos "
+                         "ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.2u pre_layout=0 m=5 rfmode=1")
+    assert all(" m=5 rfmode=1" in line for line in merged)
+
+
+def test_without_merge_every_finger_stays():
+    core = with_core_losses(rows(), merge=False)
+    assert (core.varactors, core.instances) == (30, 30)
+    assert " m=" not in core.text
+    assert core.text.count("rfmode=1") == 30
+
+
+def test_fingers_on_other_channel_nets_stay_apart():
+    # one gate strap over two sections whose channels sit on different nets
+    core = with_core_losses(rows(rows_per_half=1, fingers_per_row=6,
+                                 channel=lambda row, finger: "vtune" if finger < 2 else "voff1"))
+    assert (core.varactors, core.instances) == (12, 4)
+    counts = sorted(int(m) for m in re.findall(r" m=(\d+)", core.text))
+    assert counts == [2, 2, 4, 4]
+    assert all(line.split()[1].startswith("voff1") for line in core.text.splitlines() if " m=4 " in line)
+
+
+def test_fingers_of_other_sizes_stay_apart():
+    text = rows(rows_per_half=1, fingers_per_row=2)
+    text = text.replace("w=5u l=0.2u", "w=5u l=0.3u", 1)
+    core = with_core_losses(text)
+    assert (core.varactors, core.instances) == (4, 3)
+
+
+def test_a_finger_with_m_fails():
+    with pytest.raises(SimulationError):
+        with_core_losses("X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.2u m=2\n")
+
+
+# the drawn count
+def test_the_drawn_bank_merges_to_its_rows():
+    """The writer on a bank laid out as the script draws it gives the schematic's finger count."""
+    root = Path(__file__).resolve().parents[1]
+    script = (root / "layout/tank_core.tcl").read_text()
+    sizes = {name: int(float(value)) for name, value in re.findall(r"^set (var_nf|var_rows) ([0-9.]+)\s*$", script, re.M)}
+    schematic = (root / "xschem/tank_core.sch").read_text()
+    drawn = sum(int(ng) for ng in re.findall(r"name=MV\d+ [^}]*\bng=(\d+)", schematic))
+    assert drawn == 2 * sizes["var_nf"]
+    core = with_core_losses(rows(rows_per_half=sizes["var_rows"], fingers_per_row=sizes["var_nf"] // sizes["var_rows"]))
+    assert core.varactors == drawn
+    assert core.instances == 2 * sizes["var_rows"]
+
+
+@pytest.mark.parametrize("netlist,count", [
+    ("XMV1 vtune tankp vtune vtune sg13_lv_nmos w=1230u l=0.2u ng=246 m=1\n"
+     "XMV2 vtune tankn vtune vtune sg13_lv_nmos w=1230u l=0.2u ng=246 m=1\n"
+     "XMT tail itail vss vss sg13_lv_nmos w=256u l=0.5u ng=32 m=1\n", 492),
+    ("XMV1 vtune tankp vtune vtune sg13_lv_nmos w=50u l=0.2u ng=10 m=3\n", 30),
+])
+def test_drawn_fingers_of_a_schematic(tmp_path, netlist, count):
+    (tmp_path / "tank_core.spice").write_text(netlist)
+    assert drawn_fingers(tmp_path / "tank_core.spice") == count
+
+
+def test_check_fingers_refuses_another_count(tmp_path):
+    schematic = tmp_path / "tank_core.spice"
+    schematic.write_text("XMV1 vtune tankp vtune vtune sg13_lv_nmos w=15u l=0.2u ng=3\n"
+                         "XMV2 vtune tankn vtune vtune sg13_lv_nmos w=15u l=0.2u ng=3\n")
+    assert check_fingers(with_core_losses(rows(rows_per_half=1, fingers_per_row=3)), schematic).varactors == 6
+    with pytest.raises(SimulationError, match="12 varactor fingers .* draws 6"):
+        check_fingers(with_core_losses(rows(rows_per_half=2, fingers_per_row=3)), schematic)
+    with pytest.raises(SimulationError, match="4 varactor fingers .* draws 6"):
+        check_fingers(with_core_losses(rows(rows_per_half=1, fingers_per_row=2)), schematic)
+
+
+def test_missing_or_empty_schematic_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        drawn_fingers(tmp_path / "none.spice")
+    (tmp_path / "empty.spice").write_text("XMT tail itail vss vss sg13_lv_nmos w=256u l=0.5u ng=32\n")
+    with pytest.raises(SimulationError, match="no varactor"):
+        drawn_fingers(tmp_path / "empty.spice")
+
+
 def test_continuation_lines_are_joined():
-    text, count, resistors = with_core_losses("X0 vtune tankp vtune\n+ vtune sg13_lv_nmos w=5u l=0.3u\n")
+    text, count, resistors, _ = with_core_losses("X0 vtune tankp vtune\n+ vtune sg13_lv_nmos w=5u l=0.3u\n")
     assert (count, resistors) == (1, 0)
     assert text.strip() == "X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.3u rfmode=1"
 
@@ -56,7 +165,7 @@ def test_garbled_netlist_fails():
 
 
 def test_wiring_resistors_get_the_aluminium_coefficient():
-    text, _, resistors = with_core_losses(EXTRACTED)
+    text, _, resistors, _ = with_core_losses(EXTRACTED)
     assert resistors == 2
     lines = {line.split()[0]: line for line in text.splitlines() if line[:1] in "XR"}
     assert lines["Rw0"] == "Rw0 vtune vtune__label2xt80 3.5 tc1=0.0035"
@@ -67,7 +176,7 @@ def test_wiring_resistors_get_the_aluminium_coefficient():
 
 
 def test_without_rfmode_only_the_wiring_changes():
-    text, count, resistors = with_core_losses(EXTRACTED, rfmode=False)
+    text, count, resistors, _ = with_core_losses(EXTRACTED, rfmode=False)
     assert (count, resistors) == (0, 2)
     assert "rfmode" not in text
     assert text.count("tc1=") == 2
@@ -85,7 +194,7 @@ def test_resistor_with_tc1_fails():
 
 
 def test_tc1_moves_the_extracted_resistance_in_ngspice(tmp_path):
-    text, _, _ = with_core_losses("R1 a 0 100\n", rfmode=False)
+    text = with_core_losses("R1 a 0 100\n", rfmode=False).text
     deck = f"""* one wiring resistor at -40 and 85 C
 v1 a 0 1
 {text}.control

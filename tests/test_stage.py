@@ -19,6 +19,8 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    (tmp_path / "tank_core.spice").write_text("XMV1 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.3u ng=1 m=1\n")
+    monkeypatch.setattr("qbpf.rfmode.SCHEMATIC", tmp_path / "tank_core.spice")
     return tmp_path
 
 

@@ -135,7 +135,7 @@ def expected(temp, c_mim=MIM_FARAD, rfmode=True, wire_ohm=WIRE_OHM):
     return tune, core(tune).real, core(tune, rf=False).real
 
 
-def make_core(tmp_path, monkeypatch, temp=27, c_mim=MIM_FARAD, core_text=None, wiring=1.0):
+def make_core(tmp_path, monkeypatch, temp=27, c_mim=MIM_FARAD, core_text=None, wiring=1.0, schematic_text=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text(FAKE_KIT.format(temp=temp, **VARACTOR))
@@ -146,6 +146,10 @@ def make_core(tmp_path, monkeypatch, temp=27, c_mim=MIM_FARAD, core_text=None, w
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    schematic = tmp_path / "tank_core.spice"
+    schematic.write_text(schematic_text or "XMV1 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.25u ng=1\n"
+                         "XMV2 vtune tankn vtune vtune sg13_lv_nmos w=5u l=0.25u ng=1\n")
+    monkeypatch.setattr("qbpf.rfmode.SCHEMATIC", schematic)
     return Core("tank_loss", wiring=wiring)
 
 
@@ -257,3 +261,27 @@ def test_finger_loss_at_the_wiring_free_setting(tmp_path, monkeypatch):
     assert result.loss_rf_off == pytest.approx(varactor[0].real, rel=5e-3)
     assert result.capacitance == pytest.approx(varactor[1].imag / OMEGA, rel=1e-3)
     assert (result.fingers_p, result.fingers_n) == (1, 1)
+
+
+def test_merged_and_full_netlists_agree_on_parallel_fingers(tmp_path, monkeypatch):
+    # each half's varactor as two fingers in parallel on one gate node, channels on separate pieces
+    core_text = FAKE_CORE.format(r_wire=WIRE_OHM, c_mim=MIM_FARAD)
+    core_text = core_text.replace(
+        "X0 vtune tankp__v vtune vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0\n",
+        "X0 vtune__a tankp__v vtune__a vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0\n"
+        "X2 vtune__b tankp__v vtune__b vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0\n"
+        "Rw2 vtune vtune__a 1m\nRw3 vtune vtune__b 1m\n")
+    core = make_core(tmp_path, monkeypatch, core_text=core_text,
+                     schematic_text="XMV1 vtune tankp vtune vtune sg13_lv_nmos w=10u l=0.25u ng=2\n"
+                                    "XMV2 vtune tankn vtune vtune sg13_lv_nmos w=5u l=0.25u ng=1\n")
+    merged = (tmp_path / "run" / "tank_core_rf.spice").read_text()
+    assert merged.count("sg13_lv_nmos") == 2 and " m=2 " in merged
+    result = core.measure(full=True)
+    assert result.varactors == 3
+    assert result.loss_full == pytest.approx(result.loss, rel=1e-3)
+    # the doubled tankp varactor shifts the halves apart, so the figure is not the plain core's
+    assert result.loss != pytest.approx(expected(27)[1], rel=1e-2)
+
+
+def test_without_full_no_full_loss(tmp_path, monkeypatch):
+    assert make_core(tmp_path, monkeypatch).measure().loss_full is None
