@@ -117,12 +117,13 @@ def s11_db(freq, z_in, z0=100.0):
 
 
 def ac_figures(freq, h, reject_hz=3.1e9):
-    """All figures of one response. ``reject_db`` is the peak gain minus the gain at ``reject_hz``."""
+    """All figures of one response. ``reject_db`` is the peak gain minus the gain at ``reject_hz``, or
+    nan with ``reject_hz`` None, for a sweep that need not reach the rejection frequency."""
     f0_hz, gain_db = peak(freq, h)
     return AcFigures(
         f0_hz=f0_hz,
         bw_hz=bandwidth_3db(freq, h),
         gain_db=gain_db,
-        reject_db=gain_db - gain_at(freq, h, reject_hz),
+        reject_db=np.nan if reject_hz is None else gain_db - gain_at(freq, h, reject_hz),
         stable=stable_branch(freq, h),
     )

@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from qbpf import acfigures
-from qbpf.acfigures import AcFigures
 
 COLUMNS = ("v_tune_v", "vq_v", "f0_ghz", "bw_mhz", "gain_db", "state")
 STATES = ("stable", "unstable", "unresolved")
@@ -156,9 +155,7 @@ class Window:
 
 def window_figures(freq, h):
     """AcFigures of a sweep that need not reach the rejection frequency, whose ``reject_db`` is nan."""
-    f0_hz, gain_db = acfigures.peak(freq, h)
-    return AcFigures(f0_hz=f0_hz, bw_hz=acfigures.bandwidth_3db(freq, h), gain_db=gain_db,
-                     reject_db=math.nan, stable=acfigures.stable_branch(freq, h))
+    return acfigures.ac_figures(freq, h, reject_hz=None)
 
 
 def figures_in_windows(sweep, windows):

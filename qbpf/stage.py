@@ -35,25 +35,49 @@ CONTROL_CURRENT_LIMIT_A = 10e-6
 
 # The operating point is written out, so that the next run of the bench can start from it
 OPERATING_POINT_FILE = "operating_point.raw"
-OPERATING_POINT = f"""op
-let isup = -i(vsup)
+OPERATING_POINT_CHECK = f"""let isup = -i(vsup)
 let icontrol = abs(i(vtune_set)) + abs(i(vq_set))
 print isup
 print icontrol
 set filetype=ascii
 write {OPERATING_POINT_FILE} all"""
+OPERATING_POINT = f"op\n{OPERATING_POINT_CHECK}"
+
+# An AC run checks the operating point of its own first sweep, which keepopinfo keeps as plot op1,
+# because a separate op costs as much as the sweep's own (gmin stepping, about 330 iterations).
+AC_OPERATING_POINT = f"""setplot op1
+{OPERATING_POINT_CHECK}"""
 NODESET_MARKER = "* operating point of the last run"
 
 SWEEP_POINTS = 1501
 SWEEP_START_HZ = 2.9e9
 SWEEP_STOP_HZ = 4.4e9
 
-# Coarse then fine, in one run: 25 MHz steps over the whole window (3.1 GHz is a grid point), then
-# FINE_POINTS around the coarse peak, over a span that follows the coarse -6 dB width. The two
-# operating points of a run cost more than its points, so both sweeps share one run.
-COARSE_POINTS = 61
-FINE_POINTS = 121
+# Coarse then fine, in one run: 37.5 MHz steps over the whole window, then FINE_POINTS around the
+# coarse peak, over a span that follows the coarse -6 dB width.
+COARSE_POINTS = 41
+FINE_POINTS = 81
 FINE_MARGIN_STEPS = 2
+
+# Once a bench has seen the peak, each further point is one sweep over a window around the last
+# peak (and the target during a trim), WINDOW_BANDWIDTHS bandwidths beyond it on each side, in
+# steps of WINDOW_STEP of a bandwidth. A result with fewer than MIN_BAND_STEPS steps across its
+# band, or with the peak or a crossing off the window, is measured again by coarse and fine sweeps.
+WINDOW_BANDWIDTHS = 2.5
+WINDOW_STEP = 0.1
+WINDOW_POINTS = (41, 121)
+MIN_BAND_STEPS = 6
+
+# Start of every trim and the Newton step of its second point: f0 against V_tune and the bandwidth
+# against vq near the 60 MHz setting, at tt (-2.4 to -4.5 GHz/V and 0.46 to 0.48 MHz/mV over the
+# corners). Below about 0.3 VDD of vq the Q control's floor holds the tail, so the start sits above it.
+TUNE_START = 0.33
+Q_START = 0.35
+PRIOR_SLOPES = (-3.0e9, -0.48e9)
+
+# The bandwidth moves with V_tune too (the varactors' loss and capacitance), so vq is held until f0
+# is this near its target.
+HOLD_Q_HZ = 30e6
 
 OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
@@ -66,9 +90,12 @@ SOLVER = ".option klu"
 # line. Both controls at the top of their ranges at ss, 1.08 V, -40 C once needed 1 Tohm from each
 # node to ground (1 pS), and some settings near the top of vq needed 100 pS of junction gmin as
 # well. Those aids are left out of the first run because rshunt triples the operating point's time
-# under KLU.
+# under KLU. With the varactor rows merged, dynamic gmin stepping once led at slow_cold to a false
+# state with the NQS nodes at hundreds of volts, which neither rshunt nor gmin cleared and source
+# stepping (gminsteps=0) did, so source stepping is the first retry.
 CONVERGENCE_STEPS = (
     ".option noopiter",
+    ".option noopiter gminsteps=0",
     ".option rshunt=1e12",
     ".option rshunt=1e12 gmin=1e-10",
 )
@@ -83,7 +110,7 @@ START_FROM_LAST = "* plain Newton from the last operating point"
 # more than 25 minutes.
 NEAR_V = 0.05
 CONTROLS = re.compile(r"^\* controls: setting=(\S+) q=(\S+) vdd=(\S+) options=(\S+)$", re.M)
-OPERATING_POINT_FAILED = "The operating point could not be simulated"
+OPERATING_POINT_FAILED = ("The operating point could not be simulated", "AC operating point failed")
 
 
 class FalseOperatingPoint(SimulationError):
@@ -136,6 +163,9 @@ class Stage:
         self.sweeps = 0
         self.last_operating_point = None
         self.last_controls = None
+        self.last_figures = None
+        self.f0_goal = None
+        self.bw_goal = None
         self._write_spiceinit()
         self.varactor_fingers = self._write_netlist()
 
@@ -232,7 +262,8 @@ xdut inp inn outp outn vtune vq vdd vss resonator
                 log_text = run_ngspice(text, self.workdir, name)
                 result = (log_text, self.check_operating_point(log_text)) if check else log_text
             except SimulationError as error:
-                lost = OPERATING_POINT_FAILED in (self.workdir / f"{name}.log").read_text()
+                log = (self.workdir / f"{name}.log").read_text()
+                lost = any(marker in log for marker in OPERATING_POINT_FAILED)
                 if last or not (lost or isinstance(error, FalseOperatingPoint)):
                     raise
                 print(f"{name}: {error}; run again with {attempts[attempt + 1][0]}", file=sys.stderr)
@@ -316,7 +347,7 @@ ac lin {FINE_POINTS} $&flow $&fhigh
 {gain}
 wrdata {name}f.txt h zin"""
             files = [f"{name}c.txt", f"{name}f.txt"]
-        control = f"{OPERATING_POINT}\n{analyses}"
+        control = f"option keepopinfo\n{analyses}\n{AC_OPERATING_POINT}"
         _, current = self.run(self.deck(setting, q, control, vdd=vdd, options=options), "ac", check=True)
         freq, h, zin = merge_sweeps([read_wrdata(self.workdir / file, ["h", "zin"]) for file in files])
         return freq, h, zin, current
@@ -334,8 +365,26 @@ wrdata {name}.txt {' '.join(vectors)}"""
         return time, dict(zip(vectors, values))
 
     def figures(self, setting, q, vdd=None, options=""):
+        """f0, bandwidth, gain and stability at one setting (no rejection figure).
+
+        One sweep over a window around the last peak where there is one, else a coarse and a fine
+        sweep. Raises ValueError when even those show no peak with both -3 dB crossings.
+        """
+        if self.last_figures is not None:
+            start, stop, points = sweep_window(self.last_figures, self.f0_goal, self.bw_goal)
+            freq, h, _, _ = self.sweep(setting, q, vdd=vdd, points=points, start=start, stop=stop, options=options)
+            step = (stop - start) / (points - 1)
+            try:
+                figures = acfigures.ac_figures(freq, h, reject_hz=None)
+            except ValueError:
+                figures = None
+            if figures is not None and figures.bw_hz >= MIN_BAND_STEPS * step:
+                self.last_figures = figures
+                return figures
         freq, h, _, _ = self.sweep(setting, q, vdd=vdd, options=options)
-        return acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)
+        figures = acfigures.ac_figures(freq, h, reject_hz=None)
+        self.last_figures = figures
+        return figures
 
     def trim(self, bw_target_hz, vdd=None):
         """Both controls set for 3.6 GHz and the bandwidth target at ``vdd``.
@@ -345,13 +394,35 @@ wrdata {name}.txt {' '.join(vectors)}"""
         """
         vdd = self.vdd if vdd is None else vdd
         controls = control_range(vdd)
+        self.f0_goal, self.bw_goal = F0_TARGET_HZ, bw_target_hz
         try:
             return trim(lambda setting, q: self.figures(setting, q, vdd=vdd),
-                        F0_TARGET_HZ, bw_target_hz, controls, controls)
+                        F0_TARGET_HZ, bw_target_hz, controls, controls,
+                        tune_start=TUNE_START * vdd, q_start=Q_START * vdd, slopes=PRIOR_SLOPES,
+                        hold_q_hz=HOLD_Q_HZ)
         except TrimError as error:
             report(sweeps=error.calls)
             print(f"trim failed: {error}", file=sys.stderr)
             raise SystemExit(1) from None
+        finally:
+            self.f0_goal = self.bw_goal = None
+
+
+def sweep_window(last, goal_hz=None, bw_goal_hz=None):
+    """``(start, stop, points)`` of one sweep around the peak of ``last`` and, if given, the goal.
+
+    The grid's step follows the narrower of the last bandwidth and ``bw_goal_hz``.
+    """
+    bandwidth = abs(last.bw_hz)
+    low = min(last.f0_hz, goal_hz if goal_hz is not None else last.f0_hz) - WINDOW_BANDWIDTHS * bandwidth
+    high = max(last.f0_hz, goal_hz if goal_hz is not None else last.f0_hz) + WINDOW_BANDWIDTHS * bandwidth
+    start = max(SWEEP_START_HZ, low)
+    stop = min(SWEEP_STOP_HZ, high)
+    if not stop > start:
+        raise ValueError(f"window around {last.f0_hz:.6g} Hz lies outside the sweep range")
+    step = WINDOW_STEP * (min(bandwidth, bw_goal_hz) if bw_goal_hz else bandwidth)
+    points = int(np.clip(round((stop - start) / step) + 1, *WINDOW_POINTS))
+    return start, stop, points
 
 
 def merge_sweeps(sweeps):

@@ -11,6 +11,9 @@ MAX_CALLS = 60
 PROBE_FRACTION = 0.1
 BRACKET_COLLAPSES = 3
 
+# a first step from a prior slope goes at most this share of the range
+PRIOR_STEP_FRACTION = 0.3
+
 
 @dataclass(frozen=True)
 class TrimPoint:
@@ -73,7 +76,7 @@ class _Control:
     direction only. Its sign says which side of the target the point lies on.
     """
 
-    def __init__(self, name, low, high, start, tolerance):
+    def __init__(self, name, low, high, start, tolerance, prior_slope=None):
         if not low < high or not low <= start <= high:
             raise ValueError(f"{name}: start {start} must lie in the range {low} to {high}")
         self.name = name
@@ -89,6 +92,7 @@ class _Control:
         self.secant_move = False
         self.collapses = 0
         self.limit = math.inf
+        self.prior_slope = prior_slope
 
         # first probe goes away from the nearer end of the range
         direction = 1.0 if start - low <= high - start else -1.0
@@ -131,12 +135,16 @@ class _Control:
         elif target is None:
             if converged:
                 target = x
+            elif math.isfinite(error) and self.prior_slope:
+                step = PRIOR_STEP_FRACTION * self.span
+                target = x + max(-step, min(step, -error / self.prior_slope))
             elif math.isfinite(error):
                 target = x + self.probe
             elif self.slope:
                 target = x - _sign(error) * _sign(self.slope) * abs(self.probe)
             else:
-                target = x + _sign(error) * self.probe
+                # without a slope, a figure that falls as the control rises
+                target = x + _sign(error) * abs(self.probe)
 
         # a control on target stays in range while the other one catches up
         if converged:
@@ -185,7 +193,8 @@ class _Control:
         self.x = 0.5 * (self.x + good_x)
 
 
-def trim(measure, f0_target, bw_target, tune_range, q_range, tune_start=None):
+def trim(measure, f0_target, bw_target, tune_range, q_range, tune_start=None, q_start=None, slopes=None,
+         hold_q_hz=None):
     """Find tune and q that put f0 and the -3 dB bandwidth on target.
 
     ``measure(tune, q)`` returns AcFigures. Tune steers f0 and q steers the
@@ -208,8 +217,11 @@ def trim(measure, f0_target, bw_target, tune_range, q_range, tune_start=None):
     """
     if tune_start is None:
         tune_start = 0.5 * (tune_range[0] + tune_range[1])
-    tune = _Control("tune", tune_range[0], tune_range[1], tune_start, F0_TOLERANCE_HZ)
-    q = _Control("q", q_range[0], q_range[1], q_range[0], BW_TOLERANCE_HZ)
+    if q_start is None:
+        q_start = q_range[0]
+    tune_slope, q_slope = slopes if slopes is not None else (None, None)
+    tune = _Control("tune", tune_range[0], tune_range[1], tune_start, F0_TOLERANCE_HZ, tune_slope)
+    q = _Control("q", q_range[0], q_range[1], q_start, BW_TOLERANCE_HZ, q_slope)
     points = []
     last_good = None
 
@@ -233,7 +245,8 @@ def trim(measure, f0_target, bw_target, tune_range, q_range, tune_start=None):
             if figures is not None:
                 last_good = point
                 tune.record(f0_error)
-                q.record(bw_error)
+                if math.isinf(bw_error) or hold_q_hz is None or abs(f0_error) <= hold_q_hz:
+                    q.record(bw_error)
             elif last_good is None:
                 q.record(math.inf)
             else:

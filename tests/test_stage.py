@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from qbpf.spice import SimulationError
-from qbpf.stage import OPERATING_POINT, Stage, control_range, merge_sweeps, q_margin
+from qbpf.acfigures import AcFigures, ac_figures
+from qbpf.stage import OPERATING_POINT, Stage, control_range, merge_sweeps, q_margin, sweep_window
 
 CELLS = """.subckt tank_core tankp tankn vtune itail vdd vss
 X0 vtune__a tankp__b vtune__a vtune__c sg13_lv_nmos w=5u l=0.3u pre_layout=0
@@ -130,14 +131,61 @@ def test_coarse_and_fine_sweep_find_a_known_resonance(corner, monkeypatch, f0, b
     monkeypatch.setattr(Stage, "deck", deck)
     monkeypatch.setattr(Stage, "_write_spiceinit", lambda self: None)
     stage = Stage("ac60")
-    figures = stage.figures(0.3, 0.6)
-    assert figures.f0_hz == pytest.approx(f0, abs=0.2e6)
-    assert figures.bw_hz == pytest.approx(bw, rel=0.005)
-    assert figures.gain_db == pytest.approx(20 * np.log10(10e-3 * resistance), abs=0.05)
-    assert figures.stable
+    expected_gain = 20 * np.log10(10e-3 * resistance)
+
+    # coarse and fine sweeps first, then one sweep over a window around the peak
+    for runs in (1, 2):
+        figures = stage.figures(0.3, 0.6)
+        assert stage.runs == runs
+        assert figures.f0_hz == pytest.approx(f0, abs=0.2e6)
+        assert figures.bw_hz == pytest.approx(bw, rel=0.005)
+        assert figures.gain_db == pytest.approx(expected_gain, abs=0.05)
+        assert figures.stable
+        assert np.isnan(figures.reject_db)
+    window = (stage.workdir / "ac002.txt").read_text().splitlines()
+    assert 41 <= len(window) <= 121
+
     # a parallel RLC rolls off as Q (f/f0 - f0/f) away from f0
+    freq, h, _, current = stage.sweep(0.3, 0.6)
+    assert current == pytest.approx(1.2 / 100, rel=1e-6)
     detune = f0 / bw * (3.1e9 / f0 - f0 / 3.1e9)
-    assert figures.reject_db == pytest.approx(10 * np.log10(1 + detune ** 2), abs=0.05)
+    reject = ac_figures(freq, h, reject_hz=3.1e9).reject_db
+    assert reject == pytest.approx(10 * np.log10(1 + detune ** 2), abs=0.05)
+
+
+def test_window_follows_the_peak_and_the_goal():
+    last = AcFigures(f0_hz=3.5e9, bw_hz=100e6, gain_db=10.0, reject_db=np.nan, stable=True)
+    assert sweep_window(last) == (pytest.approx(3.25e9), pytest.approx(3.75e9), 51)
+    assert sweep_window(last, 3.6e9) == (pytest.approx(3.25e9), pytest.approx(3.85e9), 61)
+    narrow = AcFigures(f0_hz=3.6e9, bw_hz=20e6, gain_db=10.0, reject_db=np.nan, stable=True)
+    assert sweep_window(narrow)[2] == 51
+    # a goal narrower than the last band refines the grid, a wider one does not
+    assert sweep_window(last, bw_goal_hz=50e6)[2] == 101
+    assert sweep_window(last, bw_goal_hz=200e6)[2] == 51
+    wide = AcFigures(f0_hz=3.0e9, bw_hz=400e6, gain_db=10.0, reject_db=np.nan, stable=True)
+    assert sweep_window(wide) == (pytest.approx(2.9e9), pytest.approx(4.0e9), 41)
+    outside = AcFigures(f0_hz=6.0e9, bw_hz=100e6, gain_db=10.0, reject_db=np.nan, stable=True)
+    with pytest.raises(ValueError):
+        sweep_window(outside)
+
+
+def test_a_peak_off_the_window_is_measured_again_in_full(corner, monkeypatch):
+    """The window is laid around the last peak; when the peak has moved off it, coarse and fine run."""
+    centres = iter([3.6e9, 3.6e9, 3.9e9, 3.9e9])
+
+    def deck(self, setting, q, control, vdd=None, options="", **_):
+        f0 = next(centres)
+        capacitance = 1.0 / (2 * np.pi * 1e3 * 60e6)
+        return RLC_DECK.format(resistance=1e3, capacitance=capacitance,
+                               inductance=1.0 / ((2 * np.pi * f0) ** 2 * capacitance), control=control)
+
+    monkeypatch.setattr(Stage, "deck", deck)
+    monkeypatch.setattr(Stage, "_write_spiceinit", lambda self: None)
+    stage = Stage("ac60")
+    assert stage.figures(0.3, 0.6).f0_hz == pytest.approx(3.6e9, abs=0.2e6)
+    assert stage.figures(0.3, 0.6).f0_hz == pytest.approx(3.6e9, abs=0.2e6)
+    assert stage.figures(0.3, 0.6).f0_hz == pytest.approx(3.9e9, abs=0.2e6)
+    assert stage.runs == 4
 
 
 @pytest.mark.parametrize("log, fails", [
@@ -221,14 +269,16 @@ def fake_ngspice(outcomes, calls):
 def test_lost_operating_point_is_run_again_with_more_aid(corner, monkeypatch):
     calls = []
     failed = "Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, failed, "isup = 0.01"], calls))
+    ac_failed = "Error: AC operating point failed -"
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, ac_failed, failed, "isup = 0.01"], calls))
     stage = Stage("ac60")
 
     assert stage.run(stage.deck(0.3, 0.6, "op"), "ac") == "isup = 0.01"
-    assert [name for name, _ in calls] == ["ac_001", "ac_001_retry1", "ac_001_retry2"]
-    assert "rshunt" not in calls[0][1] and ".option noopiter" in calls[0][1]
-    assert ".option rshunt=1e12\n" in calls[1][1] and "gmin" not in calls[1][1]
-    assert ".option rshunt=1e12 gmin=1e-10" in calls[2][1]
+    assert [name for name, _ in calls] == ["ac_001", "ac_001_retry1", "ac_001_retry2", "ac_001_retry3"]
+    assert "rshunt" not in calls[0][1] and ".option noopiter\n" in calls[0][1]
+    assert ".option noopiter gminsteps=0\n" in calls[1][1] and "rshunt" not in calls[1][1]
+    assert ".option rshunt=1e12\n" in calls[2][1] and "gmin" not in calls[2][1]
+    assert ".option rshunt=1e12 gmin=1e-10" in calls[3][1]
 
 
 def test_sweeps_use_klu_and_noise_can_leave_it_out(corner):
@@ -246,14 +296,14 @@ def test_other_failures_are_not_run_again(corner, monkeypatch):
     assert len(calls) == 1
 
 
-def test_a_third_lost_operating_point_fails(corner, monkeypatch):
+def test_a_last_lost_operating_point_fails(corner, monkeypatch):
     calls = []
     failed = "Error: The operating point could not be simulated successfully."
-    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed, failed, failed], calls))
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([failed] * 4, calls))
     stage = Stage("ac60")
     with pytest.raises(SimulationError):
         stage.run(stage.deck(0.3, 0.6, "op"), "ac")
-    assert len(calls) == 3
+    assert len(calls) == 4
 
 
 def test_false_operating_point_is_run_again_with_more_aid(corner, monkeypatch):
@@ -270,11 +320,11 @@ def test_false_operating_point_is_run_again_with_more_aid(corner, monkeypatch):
 def test_false_operating_point_every_time_fails(corner, monkeypatch):
     calls = []
     false = "isup = 2.4\nicontrol = 9.8e-04\n"
-    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([false, false, false], calls))
+    monkeypatch.setattr("qbpf.stage.run_ngspice", fake_ngspice([false] * 4, calls))
     stage = Stage("ac60")
     with pytest.raises(SimulationError):
         stage.run(stage.deck(0.3, 0.6, "op"), "ac", check=True)
-    assert len(calls) == 3
+    assert len(calls) == 4
 
 
 def test_false_operating_point_without_check_is_returned(corner, monkeypatch):

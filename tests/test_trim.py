@@ -226,3 +226,56 @@ def test_best_point_skips_mirror_and_failed_calls(reverse):
     points = [mirror, failed, stable]
     assert best_point(points[::-1] if reverse else points, 3.6e9, 60e6) is stable
     assert best_point([mirror, failed], 3.6e9, 60e6) is None
+
+
+# a start from prior slopes
+@pytest.mark.parametrize(
+    "model",
+    [{}, {"f0_per_volt": -0.5e9}, {"f0_per_volt": -1.5e9, "f0_per_q": -10e6}, {"bw_max": 400e6, "q_crit": 1.0}],
+    ids=["nominal", "slow-varactor", "fast-varactor", "saturating-q"],
+)
+def test_prior_slopes_shorten_the_trim(model):
+    plain = Stage(**model)
+    trim(plain, 3.6e9, 60e6, TUNE_RANGE, Q_RANGE)
+    primed = Stage(**model)
+    result = trim(primed, 3.6e9, 60e6, TUNE_RANGE, Q_RANGE, q_start=0.5, slopes=(-1.0e9, -667e6))
+    assert_on_target(result, primed, 3.6e9, 60e6)
+    print(f"{len(plain.calls)} calls from the low-Q end, {len(primed.calls)} from the priors")
+    assert len(primed.calls) < len(plain.calls)
+    assert primed.calls[0] == (pytest.approx(0.6), 0.5)
+
+
+def test_second_point_is_a_newton_step_on_the_priors():
+    stage = Stage()
+    trim(stage, 3.6e9, 60e6, TUNE_RANGE, Q_RANGE, tune_start=0.5, q_start=0.7, slopes=(-1.0e9, -667e6))
+    first = stage.figures(*stage.calls[0])
+    tune, q = stage.calls[1]
+    assert tune == pytest.approx(0.5 + (first.f0_hz - 3.6e9) / 1.0e9)
+    assert q == pytest.approx(0.7 + (first.bw_hz - 60e6) / 667e6)
+
+
+@pytest.mark.parametrize("slopes", [(+1.0e9, -667e6), (-1.0e9, +667e6), (-20e9, -20e9)],
+                         ids=["tune-sign", "q-sign", "far-too-steep"])
+def test_wrong_priors_still_converge(slopes):
+    stage = Stage()
+    result = trim(stage, 3.6e9, 60e6, TUNE_RANGE, Q_RANGE, q_start=0.5, slopes=slopes)
+    assert_on_target(result, stage, 3.6e9, 60e6)
+
+
+def test_start_on_the_unstable_side_comes_back():
+    stage = Stage()
+    result = trim(stage, 3.6e9, 60e6, TUNE_RANGE, Q_RANGE, q_start=1.0, slopes=(-1.0e9, -667e6))
+    assert not stage.figures(*stage.calls[0]).stable
+    assert_on_target(result, stage, 3.6e9, 60e6)
+
+
+def test_q_waits_for_f0():
+    # a bandwidth that moves strongly with tune misleads a q secant across a large tune step
+    stage = Stage()
+    base = stage.damping
+    stage.damping = lambda tune, q: base(tune, q) * (1.0 + 3.0 * (tune - 0.6))
+    result = trim(stage, 3.6e9, 60e6, TUNE_RANGE, Q_RANGE, tune_start=0.4, q_start=0.5,
+                  slopes=(-1.0e9, -667e6), hold_q_hz=30e6)
+    assert_on_target(result, stage, 3.6e9, 60e6)
+    far = [q for tune, q in stage.calls if abs(stage.f0(tune, q) - 3.6e9) > 30e6]
+    assert far and all(q == 0.5 for q in far)
