@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from qbpf import acfigures
+from qbpf.spice import cpu_seconds
 from qbpf.stage import REJECT_HZ, SWEEP_POINTS, Stage, report
 
 BW_TARGET_HZ = 60e6
@@ -30,6 +31,7 @@ def main():
         vq_v=result.q,
         sweeps=stage.sweeps,
     )
+    report(cpu_s=cpu_seconds())
     return 0
 
 

@@ -5,6 +5,7 @@ import math
 import sys
 
 from qbpf import intermod, spectrum
+from qbpf.spice import cpu_seconds
 from qbpf.stage import F0_TARGET_HZ, REJECT_HZ, SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
@@ -42,6 +43,7 @@ vinn2 tonen 0 0 sin(0 {-side} {REJECT_HZ})"""
         gain_3g1_db=gains[REJECT_HZ],
         sweeps=stage.sweeps,
     )
+    report(cpu_s=cpu_seconds())
     return 0
 
 

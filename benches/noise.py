@@ -4,7 +4,7 @@
 import sys
 
 from qbpf import noise
-from qbpf.spice import read_measures
+from qbpf.spice import cpu_seconds, read_measures
 from qbpf.stage import OPERATING_POINT, SOURCE_OHM, Stage, report
 
 BW_TARGET_HZ = 60e6
@@ -33,6 +33,7 @@ print onoise_psd"""
     values = read_measures(log_text, ["gain_emf", "onoise_psd"])
     figure = noise.noise_figure_db(values["onoise_psd"], values["gain_emf"], SOURCE_OHM, STANDARD_KELVIN)
     report(nf_db=figure, f0_ghz=f0 / 1e9, sweeps=stage.sweeps)
+    report(cpu_s=cpu_seconds())
     return 0
 
 

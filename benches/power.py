@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from qbpf.spice import cpu_seconds
 from qbpf.stage import Stage, report
 
 BW_TARGET_HZ = 60e6
@@ -25,6 +26,7 @@ def main():
     grid = np.linspace(start, STOP_S, 5001)
     current = float(np.mean(np.interp(grid, time, waves["isupply"])))
     report(power_mw=stage.vdd * current * 1e3, isup_ma=current * 1e3, sweeps=stage.sweeps)
+    report(cpu_s=cpu_seconds())
     return 0
 
 

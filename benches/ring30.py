@@ -4,6 +4,7 @@
 import sys
 
 from qbpf import envelope
+from qbpf.spice import cpu_seconds
 from qbpf.stage import Stage, report
 
 BW_TARGET_HZ = 30e6
@@ -45,6 +46,7 @@ def main():
         decay_bw_mhz=envelope.decay_bandwidth(centres, amplitude) / 1e6,
         sweeps=stage.sweeps,
     )
+    report(cpu_s=cpu_seconds())
     return 0
 
 

@@ -4,6 +4,7 @@
 import sys
 
 from qbpf.drift import write_points
+from qbpf.spice import cpu_seconds
 from qbpf.stage import F0_TARGET_HZ, Stage, report
 from qbpf.supply import supply_spread
 
@@ -31,6 +32,7 @@ def main():
         f0_shift_mhz=spread.f0_shift_hz / 1e6,
         sweeps=stage.sweeps,
     )
+    report(cpu_s=cpu_seconds())
     return 0
 
 

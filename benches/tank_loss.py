@@ -4,7 +4,7 @@
 import os
 import sys
 
-from qbpf.spice import SimulationError
+from qbpf.spice import SimulationError, cpu_seconds
 from qbpf.stage import report
 from qbpf.tankloss import Core
 
@@ -30,6 +30,7 @@ def main():
     if result.loss_full is not None:
         report(loss_full_ms=result.loss_full * 1e3,
                merge_error_pct=abs(result.loss - result.loss_full) / result.loss_full * 100)
+    report(cpu_s=cpu_seconds())
     return 0
 
 

@@ -4,6 +4,7 @@
 import sys
 
 from qbpf.bandwidth import set_bandwidth
+from qbpf.spice import cpu_seconds
 from qbpf.stage import Stage, control_range, q_margin, report
 
 BW_TARGET_HZ = 60e6
@@ -13,6 +14,7 @@ BISECTIONS = 6
 def main():
     stage = Stage("tune")
     controls = control_range(stage.vdd)
+    stage.bw_goal = BW_TARGET_HZ
 
     # each search starts from the q of the nearest setting found so far
     def settable(tune, start):
@@ -47,6 +49,7 @@ def main():
         q_margin=q_margin([q for q, _ in ends.values()], stage.vdd),
         sweeps=stage.sweeps,
     )
+    report(cpu_s=cpu_seconds())
     return 0
 
 

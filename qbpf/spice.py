@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -82,6 +83,15 @@ def check_log(log_text, source="ngspice log"):
     for number, line in enumerate(log_text.splitlines(), start=1):
         if line.lstrip().startswith("Error") or any(marker in line for marker in LOG_MARKERS):
             raise SimulationError(f"{source}:{number}: {line.strip()}")
+
+
+def cpu_seconds():
+    """User plus system time of this process and of every child it has waited for (the simulations)."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def run_ngspice(deck_text, workdir, name, env=None):

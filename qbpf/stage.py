@@ -68,6 +68,9 @@ WINDOW_STEP = 0.1
 WINDOW_POINTS = (41, 121)
 MIN_BAND_STEPS = 6
 
+# A V_tune step larger than this moves the peak off any window (tune's jump to a range end)
+WINDOW_TUNE_V = 0.05
+
 # Start of every trim and the Newton step of its second point: f0 against V_tune and the bandwidth
 # against vq near the 60 MHz setting, at tt (-2.4 to -4.5 GHz/V and 0.46 to 0.48 MHz/mV over the
 # corners). Below about 0.3 VDD of vq the Q control's floor holds the tail, so the start sits above it.
@@ -164,6 +167,7 @@ class Stage:
         self.last_operating_point = None
         self.last_controls = None
         self.last_figures = None
+        self.last_setting = None
         self.f0_goal = None
         self.bw_goal = None
         self._write_spiceinit()
@@ -370,7 +374,7 @@ wrdata {name}.txt {' '.join(vectors)}"""
         One sweep over a window around the last peak where there is one, else a coarse and a fine
         sweep. Raises ValueError when even those show no peak with both -3 dB crossings.
         """
-        if self.last_figures is not None:
+        if self.last_figures is not None and abs(setting - self.last_setting) <= WINDOW_TUNE_V:
             start, stop, points = sweep_window(self.last_figures, self.f0_goal, self.bw_goal)
             freq, h, _, _ = self.sweep(setting, q, vdd=vdd, points=points, start=start, stop=stop, options=options)
             step = (stop - start) / (points - 1)
@@ -379,11 +383,11 @@ wrdata {name}.txt {' '.join(vectors)}"""
             except ValueError:
                 figures = None
             if figures is not None and figures.bw_hz >= MIN_BAND_STEPS * step:
-                self.last_figures = figures
+                self.last_figures, self.last_setting = figures, setting
                 return figures
         freq, h, _, _ = self.sweep(setting, q, vdd=vdd, options=options)
         figures = acfigures.ac_figures(freq, h, reject_hz=None)
-        self.last_figures = figures
+        self.last_figures, self.last_setting = figures, setting
         return figures
 
     def trim(self, bw_target_hz, vdd=None):
@@ -394,6 +398,7 @@ wrdata {name}.txt {' '.join(vectors)}"""
         """
         vdd = self.vdd if vdd is None else vdd
         controls = control_range(vdd)
+        goals = self.f0_goal, self.bw_goal
         self.f0_goal, self.bw_goal = F0_TARGET_HZ, bw_target_hz
         try:
             return trim(lambda setting, q: self.figures(setting, q, vdd=vdd),
@@ -405,7 +410,7 @@ wrdata {name}.txt {' '.join(vectors)}"""
             print(f"trim failed: {error}", file=sys.stderr)
             raise SystemExit(1) from None
         finally:
-            self.f0_goal = self.bw_goal = None
+            self.f0_goal, self.bw_goal = goals
 
 
 def sweep_window(last, goal_hz=None, bw_goal_hz=None):

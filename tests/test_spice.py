@@ -1,11 +1,13 @@
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from qbpf.spice import SimulationError, check_log, read_measures, read_wrdata, run_ngspice, run_transients
+from qbpf.spice import SimulationError, check_log, cpu_seconds, read_measures, read_wrdata, run_ngspice, run_transients
 
 CASES = Path(__file__).parent / "cases"
 SINGLE_THREAD = {**os.environ, "OMP_NUM_THREADS": "1"}
@@ -199,3 +201,11 @@ def test_missing_raw_point_fails(tmp_path):
     from qbpf.spice import read_node_voltages
     with pytest.raises(SimulationError):
         read_node_voltages(tmp_path / "none.raw")
+
+
+def test_cpu_seconds_count_a_finished_child():
+    before = cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = cpu_seconds() - before
+    assert 0.35 < spent < 3.0
