@@ -143,7 +143,7 @@ varactor-rf: $(DEPS) netlists layout model
 merge-check: $(DEPS) netlists layout
 	rm -rf build/merge_check
 	TANK_LOSS_FULL=1 signoff sim signoff/core.toml tank_loss --corner tt,slow_cold,fast_hot -j 3 --out build/merge_check
-	grep -h -E 'merge_error_pct' build/merge_check/spec/tank_loss/*/command.log
+	grep -H -E '^(loss_ms|loss_full_ms|merge_error_pct) = ' build/merge_check/spec/tank_loss/*/command.log
 
 clean:
 	rm -rf build

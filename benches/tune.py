@@ -5,7 +5,7 @@ import sys
 
 from qbpf.bandwidth import set_bandwidth
 from qbpf.spice import cpu_seconds
-from qbpf.stage import Stage, control_range, q_margin, report
+from qbpf.stage import PRIOR_SLOPES, Stage, control_range, q_margin, report
 
 BW_TARGET_HZ = 60e6
 BISECTIONS = 6
@@ -18,7 +18,8 @@ def main():
 
     # each search starts from the q of the nearest setting found so far
     def settable(tune, start):
-        q, figures, _ = set_bandwidth(lambda q: stage.figures(tune, q), BW_TARGET_HZ, controls, start=start)
+        q, figures, _ = set_bandwidth(lambda q: stage.figures(tune, q), BW_TARGET_HZ, controls, start=start,
+                                    slope=PRIOR_SLOPES[1])
         return (q, figures) if q is not None else None
 
     # the 60 MHz setting at 3.6 GHz is the inner anchor of both searches

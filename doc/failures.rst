@@ -354,3 +354,29 @@ peak gain still agrees with the transistors' within 0.14 dB at every corner
 transistors one by one, and its IIP3 rests on a pair scaled down by half.
 Not fixed yet: the tank's loss has to be measured with the tail truly off,
 for example by a block deck of the stage without ``qctl``.
+
+Trim walked into a stale bracket at slow_cold
+---------------------------------------------
+
+With the varactor rows merged and each trim starting from prior slopes, the
+first ``ac60`` at slow_cold took 22 sweeps. The q secant had learned its
+slope from points at V_tune 0.36, 0.50 and 0.46 V, where the bandwidth moved
+with V_tune as much as with vq (97, 162 and 199 MHz), so it sent vq to
+0.79 V, past the onset of oscillation. The point it then found at
+vq = 0.56 V lay at another V_tune and f0 (3.87 GHz, 26 MHz), and it stayed
+as the narrow end of the q bracket while the trim crept toward it in
+halving steps. The fix holds vq until f0 is within 30 MHz of 3.6 GHz, so
+that every q secant works at one V_tune. The same bench then took six sweeps
+(``signoff sim signoff/resonator.toml ac60 --corner slow_cold``, RC core,
+merged rows).
+
+False operating point of the merged rows at slow_cold
+-----------------------------------------------------
+
+The first point of every slow_cold trim (V_tune 0.356 V, vq 0.378 V) landed
+under dynamic gmin stepping on a solution with 917 uA into the control pins,
+which the operating-point check refused. The merged NQS instances take
+another path through the solver than the 492 separate fingers did, and the
+old retries (rshunt, then junction gmin) had not cleared a case like it in
+the review's runs. Source stepping (``.option gminsteps=0``) is now the first
+retry, and it found the true point in 4 s.

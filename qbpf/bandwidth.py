@@ -6,6 +6,9 @@ from qbpf.trim import BW_TOLERANCE_HZ
 
 MAX_CALLS = 30
 
+# steps from a prior slope before the search falls back on the end of the range
+EXTRAPOLATIONS = 3
+
 
 def _error(figures, target):
     # off the stable branch the band is narrower than any target
@@ -14,7 +17,7 @@ def _error(figures, target):
     return figures.bw_hz - target if figures.stable else -math.inf
 
 
-def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS, start=None):
+def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS, start=None, slope=None):
     """Find q with the -3 dB bandwidth within tolerance of ``target``, or None when no q in range gives it.
 
     ``measure(q)`` returns AcFigures, or raises ValueError when the band is too
@@ -26,7 +29,10 @@ def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS, start=None):
 
     Without ``start`` the bracket begins at both ends of ``q_range``. With
     it, the first probe is ``start`` (a neighbouring setting's q), and the
-    bracket is that point and the end of the range it points to.
+    bracket is that point and the end of the range it points to. With a
+    prior ``slope`` (bandwidth in Hz per unit of q) as well, the second
+    probe is a Newton step from ``start`` on it, and the end of the range is
+    probed only when that step does not cross the target.
     """
     calls = 0
 
@@ -58,6 +64,21 @@ def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS, start=None):
         start_figures, start_error = probe(start)
         if abs(start_error) <= BW_TOLERANCE_HZ:
             return start, start_figures, calls
+        # Newton on the prior slope, then secant steps while they stay on one side of the target
+        for _ in range(EXTRAPOLATIONS if slope else 0):
+            if not math.isfinite(start_error):
+                break
+            guess = min(max(start - start_error / slope, bottom), top)
+            if guess == start:
+                break
+            guess_figures, guess_error = probe(guess)
+            if abs(guess_error) <= BW_TOLERANCE_HZ:
+                return guess, guess_figures, calls
+            if (guess_error > 0.0) != (start_error > 0.0):
+                return _bracketed(probe, (start, start_error), (guess, guess_error), calls, max_calls)
+            if math.isfinite(guess_error) and guess_error != start_error:
+                slope = (guess_error - start_error) / (guess - start)
+            start, start_figures, start_error = guess, guess_figures, guess_error
         end = top if start_error > 0.0 else bottom
         if end == start:
             return None, start_figures, calls
@@ -66,11 +87,13 @@ def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS, start=None):
             return end, end_figures, calls
         if (end_error > 0.0) == (start_error > 0.0):
             return None, end_figures, calls
-        if start_error > 0.0:
-            low, low_error, high, high_error = start, start_error, end, end_error
-        else:
-            low, low_error, high, high_error = end, end_error, start, start_error
+        return _bracketed(probe, (start, start_error), (end, end_error), calls, max_calls)
+    return _bracketed(probe, (low, low_error), (high, high_error), calls, max_calls)
 
+
+def _bracketed(probe, first, second, calls, max_calls):
+    """Regula falsi with the Illinois rule between two probes whose errors differ in sign."""
+    (low, low_error), (high, high_error) = sorted((first, second), key=lambda point: -point[1])
     low_weight = high_weight = 1.0
     last_side = None
     while calls < max_calls:
@@ -81,6 +104,7 @@ def set_bandwidth(measure, target, q_range, max_calls=MAX_CALLS, start=None):
         else:
             q = 0.5 * (low + high)
         figures, error = probe(q)
+        calls += 1
         if abs(error) <= BW_TOLERANCE_HZ:
             return q, figures, calls
         if error > 0.0:

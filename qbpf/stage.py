@@ -63,10 +63,11 @@ FINE_MARGIN_STEPS = 2
 # peak (and the target during a trim), WINDOW_BANDWIDTHS bandwidths beyond it on each side, in
 # steps of WINDOW_STEP of a bandwidth. A result with fewer than MIN_BAND_STEPS steps across its
 # band, or with the peak or a crossing off the window, is measured again by coarse and fine sweeps.
+# Near the target the band spans ten steps; a band a third as wide is far off and needs no more.
 WINDOW_BANDWIDTHS = 2.5
 WINDOW_STEP = 0.1
 WINDOW_POINTS = (41, 121)
-MIN_BAND_STEPS = 6
+MIN_BAND_STEPS = 3
 
 # A V_tune step larger than this moves the peak off any window (tune's jump to a range end)
 WINDOW_TUNE_V = 0.05
@@ -112,6 +113,10 @@ START_FROM_LAST = "* plain Newton from the last operating point"
 # slow_cold) Newton, gmin and source stepping all failed and the transient operating point took
 # more than 25 minutes.
 NEAR_V = 0.05
+
+# V_tune moves the operating point much less than vq does: a trim step of 75 mV of V_tune at
+# fast_hot took 2.7 s from the last operating point against 19 to 49 s by gmin stepping.
+NEAR_TUNE_V = 0.1
 CONTROLS = re.compile(r"^\* controls: setting=(\S+) q=(\S+) vdd=(\S+) options=(\S+)$", re.M)
 OPERATING_POINT_FAILED = ("The operating point could not be simulated", "AC operating point failed")
 
@@ -293,7 +298,7 @@ xdut inp inn outp outn vtune vq vdd vss resonator
         *values, options = controls
         *last_values, last_options = self.last_controls
         return (options == last_options and values[2] == last_values[2]
-                and abs(values[0] - last_values[0]) <= NEAR_V and abs(values[1] - last_values[1]) <= NEAR_V)
+                and abs(values[0] - last_values[0]) <= NEAR_TUNE_V and abs(values[1] - last_values[1]) <= NEAR_V)
 
     def _nodeset(self):
         """The last checked operating point as .nodeset lines: Newton then converges in a few steps."""

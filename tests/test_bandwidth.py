@@ -112,3 +112,37 @@ def test_start_unreachable_when_band_starts_narrow(start):
 def test_start_outside_the_range_fails():
     with pytest.raises(ValueError):
         set_bandwidth(Tank(), 60e6, Q_RANGE, start=1.2)
+
+
+# a Newton step on a prior slope before the range's end
+@pytest.mark.parametrize("start", [0.3, 0.75], ids=["below", "above"])
+def test_exact_prior_slope_saves_the_range_ends(start):
+    tank = Tank()
+    visited = []
+
+    def measure(q):
+        visited.append(q)
+        return tank(q)
+
+    q, figures, calls = set_bandwidth(measure, 60e6, Q_RANGE, start=start, slope=-500e6)
+    assert calls == tank.calls
+    assert figures.stable and abs(figures.bw_hz - 60e6) <= BW_TOLERANCE_HZ
+    assert Q_RANGE[0] not in visited and Q_RANGE[1] not in visited
+    plain = Tank()
+    set_bandwidth(plain, 60e6, Q_RANGE, start=start)
+    assert calls < plain.calls
+
+
+@pytest.mark.parametrize("start, slope", [(0.3, -300e6), (0.3, -2000e6), (0.75, -2000e6), (0.75, +500e6)],
+                         ids=["shallow", "steep", "above-steep", "wrong-sign"])
+def test_wrong_prior_slope_still_reaches_target(start, slope):
+    tank = Tank()
+    q, figures, calls = set_bandwidth(tank, 60e6, Q_RANGE, start=start, slope=slope)
+    assert calls == tank.calls <= MAX_CALLS
+    assert figures.stable and abs(figures.bw_hz - 60e6) <= BW_TOLERANCE_HZ
+
+
+def test_prior_slope_with_no_setting_in_range_still_says_none():
+    tank = Tank(q_crit=2.0, bw_per_volt=100e6)
+    q, figures, _ = set_bandwidth(tank, 60e6, Q_RANGE, start=0.5, slope=-500e6)
+    assert q is None and figures.bw_hz > 60e6

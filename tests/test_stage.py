@@ -365,7 +365,8 @@ def test_a_failed_start_from_the_last_point_falls_back(corner, monkeypatch):
 
 @pytest.mark.parametrize("setting, q, options, starts", [
     (0.32, 0.62, "", True),
-    (0.40, 0.60, "", False),
+    (0.39, 0.60, "", True),
+    (0.42, 0.60, "", False),
     (0.30, 0.50, "", False),
     (0.30, 0.60, ".temp 85", False),
 ])
