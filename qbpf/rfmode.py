@@ -1,4 +1,5 @@
-"""The extracted tank_core with the losses that Magic and the kit's default model leave out."""
+"""The extracted tank_core with what Magic and the kit's default model leave out: wiring TC1, the varactors'
+RF model and their outer gate fringe."""
 
 import re
 from pathlib import Path
@@ -13,9 +14,21 @@ MULTIPLIER = re.compile(r"\bm=(\S+)", re.I)
 RFMODE = re.compile(r"\brfmode=", re.I)
 TEMPERATURE_COEFFICIENT = re.compile(r"\btc1\s*=", re.I)
 JUNCTION = re.compile(r"^(ad|as|pd|ps)=", re.I)
+WIDTH = re.compile(r"^w=(\S+)$", re.I)
+EXTRACTED = re.compile(r"^pre_layout=0$", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 
 # aluminium wiring, per kelvin from the simulator's nominal temperature
 WIRING_TC1 = 3.5e-3
+
+# Outer gate fringe, in F per um of finger width at each gate edge. With pre_layout=0 the kit's RF
+# model drops it from 2e-16 (cfrw of the default model) to 1e-18 and leaves it to the extraction,
+# but Magic's rules for the kit hold no coupling between poly and diffusion at all. We put the
+# difference back between gate and drain and between gate and source, over the default card's
+# charge width (w - 10 nm), which gives 1.986 fF for a 5 um finger as the default model does.
+FRINGE_PER_UM = 2e-16 - 1e-18
+FRINGE_WIDTH_OFFSET_UM = -0.01
 
 SCHEMATIC = Path(__file__).resolve().parents[1] / "build" / "netlists" / "tank_core.spice"
 
@@ -57,6 +70,30 @@ def is_wiring_resistor(line):
     return len(tokens) >= 4 and tokens[0][:1].upper() == "R"
 
 
+def spice_number(token):
+    """A SPICE value such as 5u, 0.2e-6 or 1meg."""
+    match = NUMBER.match(token)
+    if not match:
+        raise SimulationError(f"not a SPICE number: {token!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def fringe_capacitors(line, multiplier=1):
+    """Gate-to-drain and gate-to-source capacitors for the outer fringe of one varactor instance."""
+    tokens = line.split()
+    name, drain, gate, source = tokens[:4]
+    if not any(EXTRACTED.match(token) for token in tokens[6:]):
+        raise SimulationError(f"varactor without pre_layout=0, so the RF model's fringe is not known: {line.strip()}")
+    widths = [WIDTH.match(token).group(1) for token in tokens[6:] if WIDTH.match(token)]
+    if len(widths) != 1:
+        raise SimulationError(f"varactor without one width: {line.strip()}")
+    width_um = spice_number(widths[0]) * 1e6
+    if width_um <= -FRINGE_WIDTH_OFFSET_UM:
+        raise SimulationError(f"varactor width {widths[0]} is too small for the fringe: {line.strip()}")
+    edge = FRINGE_PER_UM * (width_um + FRINGE_WIDTH_OFFSET_UM) * multiplier
+    return [f"Cfringe_d_{name} {gate} {drain} {edge:.6g}", f"Cfringe_s_{name} {gate} {source} {edge:.6g}"]
+
+
 def merge_key(tokens):
     """Fingers in parallel: one gate node, drain, source and body on the same nets, the same size."""
     _, drain, gate, source, body, model, *parameters = tokens
@@ -68,8 +105,9 @@ def with_core_losses(text, rfmode=True, merge=True):
     """The extracted core with its wiring resistors following temperature and, with ``rfmode``, its
     varactor fingers on the kit's RF model.
 
-    Every bare resistor gets tc1 = 3.5e-3/K. With ``rfmode`` every varactor finger gets rfmode=1, and a
-    netlist without one fails. The kit's gate and body terms are per instance, so a multi-finger
+    Every bare resistor gets tc1 = 3.5e-3/K. With ``rfmode`` every varactor finger gets rfmode=1 and
+    the outer gate fringe that this model leaves out (see FRINGE_PER_UM), and a netlist without one
+    fails. The kit's gate and body terms are per instance, so a multi-finger
     varactor would get them once for all its fingers; such a device is refused rather than given a
     false Q. With ``merge`` the fingers of each group in parallel (see merge_key) become one instance
     with m equal to their count, on the terminals of the group's middle finger, because the RF model's
@@ -111,6 +149,7 @@ def with_core_losses(text, rfmode=True, merge=True):
         group = groups[item]
         middle = group[(len(group) - 1) // 2]
         lines.append(middle + (f" m={len(group)}" if len(group) > 1 else "") + " rfmode=1")
+        lines.extend(fringe_capacitors(middle, len(group)))
     varactors = sum(len(group) for group in groups.values())
     return CoreNetlist("\n".join(lines) + "\n", varactors, resistors, len(groups))
 

@@ -4,7 +4,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from qbpf.rfmode import FINGERS, check_fingers, is_varactor, is_wiring_resistor, logical_lines, with_core_losses
+from qbpf.rfmode import (FINGERS, check_fingers, fringe_capacitors, is_varactor, is_wiring_resistor, logical_lines,
+                         with_core_losses)
 from qbpf.spice import SimulationError, read_measures, run_ngspice
 from qbpf.stage import control_range, environment, write_spiceinit
 
@@ -112,9 +113,11 @@ def varactor_fingers(text, rfmode):
     """The varactor fingers of an extracted core alone, as subcircuit ``varactor_fingers tankp tankn vtune``.
 
     Each finger's gate goes to the tank node whose piece it sits on, and its drain, source and body to
-    vtune, so no wiring is left. Returns the text and the finger count on each tank node.
+    vtune, so no wiring is left. On the RF model each finger gets its outer fringe back. Returns the text
+    and the finger count on each tank node.
     """
     fingers = {"tankp": [], "tankn": []}
+    counts = {"tankp": 0, "tankn": 0}
     for line in logical_lines(text):
         if not is_varactor(line):
             continue
@@ -126,12 +129,16 @@ def varactor_fingers(text, rfmode):
         if count and count.group(2) not in ("1", "1.0"):
             raise SimulationError(f"multi-finger varactor: {line.strip()}")
         parameters = [token for token in tokens[6:] if not token.lower().startswith("rfmode=")]
-        fingers[tank].append(f"{tokens[0]} vtune {tank} vtune vtune {tokens[5]} {' '.join(parameters)} rfmode={int(rfmode)}")
-    if not fingers["tankp"] or not fingers["tankn"]:
-        raise SimulationError(f"varactor fingers on tankp and tankn: {len(fingers['tankp'])} and {len(fingers['tankn'])}")
+        finger = f"{tokens[0]} vtune {tank} vtune vtune {tokens[5]} {' '.join(parameters)} rfmode={int(rfmode)}"
+        fingers[tank].append(finger)
+        counts[tank] += 1
+        if rfmode:
+            fingers[tank].extend(fringe_capacitors(finger))
+    if not counts["tankp"] or not counts["tankn"]:
+        raise SimulationError(f"varactor fingers on tankp and tankn: {counts['tankp']} and {counts['tankn']}")
     body = "\n".join(fingers["tankp"] + fingers["tankn"])
     subckt = f".subckt varactor_fingers tankp tankn vtune\n{body}\n.ends varactor_fingers\n"
-    return subckt, len(fingers["tankp"]), len(fingers["tankn"])
+    return subckt, counts["tankp"], counts["tankn"]
 
 
 @dataclass(frozen=True)

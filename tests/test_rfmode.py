@@ -1,9 +1,11 @@
-import pytest
-
+import math
 import re
 from pathlib import Path
 
-from qbpf.rfmode import WIRING_TC1, check_fingers, drawn_fingers, is_varactor, is_wiring_resistor, with_core_losses
+import pytest
+
+from qbpf.rfmode import (WIRING_TC1, check_fingers, drawn_fingers, is_varactor, is_wiring_resistor, spice_number,
+                         with_core_losses)
 from qbpf.spice import SimulationError, read_measures, run_ngspice
 
 EXTRACTED = """* tank_core, extracted by Magic
@@ -144,9 +146,9 @@ def test_missing_or_empty_schematic_fails(tmp_path):
 
 
 def test_continuation_lines_are_joined():
-    text, count, resistors, _ = with_core_losses("X0 vtune tankp vtune\n+ vtune sg13_lv_nmos w=5u l=0.3u\n")
+    text, count, resistors, _ = with_core_losses("X0 vtune tankp vtune\n+ vtune sg13_lv_nmos w=5u l=0.3u pre_layout=0\n")
     assert (count, resistors) == (1, 0)
-    assert text.strip() == "X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.3u rfmode=1"
+    assert text.splitlines()[0] == "X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.3u pre_layout=0 rfmode=1"
 
 
 def test_no_varactor_fails():
@@ -213,3 +215,86 @@ echo "hot = $&hot"
     values = read_measures(run_ngspice(deck, tmp_path, "tc1"), ["cold", "hot"])
     assert values["cold"] == pytest.approx(100 * (1 - 3.5e-3 * 67), rel=1e-4)
     assert values["hot"] == pytest.approx(100 * (1 + 3.5e-3 * 58), rel=1e-4)
+
+
+# the outer gate fringe that the RF model leaves to the extraction
+def fringes(text):
+    """Capacitor name to (gate node, other node, farads)."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("Cfringe"):
+            name, gate, other, value = line.split()
+            found[name] = (gate, other, float(value))
+    return found
+
+
+def test_one_finger_gets_the_default_models_fringe():
+    # 2 x 1.99e-16 F/um over 4.99 um: the default model's own 1.986 fF, measured on one finger at pre_layout=0
+    found = fringes(with_core_losses("X0 vtune__a tankp__b vtune__c vtune__d sg13_lv_nmos w=5u l=0.2u pre_layout=0\n").text)
+    assert found == {"Cfringe_d_X0": ("tankp__b", "vtune__a", pytest.approx(0.993e-15, rel=1e-3)),
+                     "Cfringe_s_X0": ("tankp__b", "vtune__c", pytest.approx(0.993e-15, rel=1e-3))}
+
+
+def test_merged_row_carries_m_times_the_fringe():
+    core = with_core_losses(rows())
+    found = fringes(core.text)
+    assert len(found) == 2 * core.instances == 12
+    assert all(value == pytest.approx(5 * 0.993e-15, rel=1e-3) for _, _, value in found.values())
+    # on the middle finger's own terminals
+    assert found["Cfringe_d_X2"][:2] == ("tankp__label0xt0", "vtune__label2xt2")
+    total = sum(value for _, _, value in found.values())
+    unmerged = sum(value for _, _, value in fringes(with_core_losses(rows(), merge=False).text).values())
+    assert total == pytest.approx(unmerged, rel=1e-6) == pytest.approx(30 * 1.986e-15, rel=1e-3)
+
+
+def test_fringe_follows_the_finger_width():
+    found = fringes(with_core_losses("X0 vtune tankp vtune vtune sg13_lv_nmos w=10e-6 l=0.2u pre_layout=0\n").text)
+    assert found["Cfringe_d_X0"][2] == pytest.approx(1.99e-16 * 9.99, rel=1e-3)
+
+
+def test_no_fringe_without_the_rf_model():
+    core = with_core_losses(rows(), rfmode=False)
+    assert not fringes(core.text)
+    assert "Cfringe" not in with_core_losses(EXTRACTED, rfmode=False).text
+
+
+def test_other_devices_get_no_fringe():
+    found = fringes(with_core_losses(EXTRACTED).text)
+    assert sorted(found) == ["Cfringe_d_X0", "Cfringe_d_X1", "Cfringe_s_X0", "Cfringe_s_X1"]
+
+
+@pytest.mark.parametrize("line", [
+    "X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.2u",
+    "X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.2u pre_layout=1",
+    "X0 vtune tankp vtune vtune sg13_lv_nmos l=0.2u pre_layout=0",
+    "X0 vtune tankp vtune vtune sg13_lv_nmos w=five l=0.2u pre_layout=0",
+    "X0 vtune tankp vtune vtune sg13_lv_nmos w=5n l=0.2u pre_layout=0",
+])
+def test_garbled_varactor_gets_no_fringe(line):
+    with pytest.raises(SimulationError):
+        with_core_losses(line + "\n")
+
+
+@pytest.mark.parametrize("token,value", [("5u", 5e-6), ("5e-6", 5e-6), ("0.2um", 0.2e-6), ("1meg", 1e6), ("3m", 3e-3)])
+def test_spice_numbers(token, value):
+    assert spice_number(token) == pytest.approx(value, rel=1e-12)
+
+
+def test_fringe_lowers_the_resonance_in_ngspice(tmp_path):
+    # a 1 pF stand-in for the finger, so the fringe must move 1/sqrt(LC) by -0.0993 %
+    model = ".subckt sg13_lv_nmos d g s b w=1u l=1u rfmode=0 pre_layout=1\ncg g b 1p\n.ends\n"
+    finger = "X0 vtune tank vtune vtune sg13_lv_nmos w=5u l=0.2u pre_layout=0\n"
+    deck = f"""* one finger with its fringe against 1 nH
+{model}{with_core_losses(finger).text}lt tank 0 1n
+rt tank 0 1meg
+vtune vtune 0 0
+itest 0 tank dc 0 ac 1
+.control
+set num_threads=1
+ac lin 2001 4.9g 5.1g
+meas ac f0 when vp(tank) = 0 cross = 1
+.endc
+.end
+"""
+    values = read_measures(run_ngspice(deck, tmp_path, "fringe"), ["f0"])
+    assert values["f0"] == pytest.approx(1 / (2 * math.pi * math.sqrt(1e-9 * (1e-12 + 1.986e-15))), rel=2e-4)

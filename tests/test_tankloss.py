@@ -116,6 +116,8 @@ gleak itail vss itail vss 1u
 """
 
 VARACTOR = dict(c0=1e-12, c1=2e-12, r_rf=2.0)
+# the default model's outer fringe of a 5 um finger, which the writer adds on the RF model
+FRINGE_FARAD = 1.986e-15
 WIRE_OHM = 1.0
 MIM_FARAD = 2e-12
 
@@ -127,7 +129,7 @@ def expected(temp, c_mim=MIM_FARAD, rfmode=True, wire_ohm=WIRE_OHM):
 
     def core(tune, rf=rfmode):
         varactor = 1e-3 + rf * VARACTOR["r_rf"] + 1 / (1j * OMEGA * (VARACTOR["c0"] + VARACTOR["c1"] * tune))
-        return 1j * OMEGA * c_mim + 1 / (wire + varactor)
+        return 1j * OMEGA * c_mim + 1 / (wire + 1 / (1 / varactor + rf * 1j * OMEGA * FRINGE_FARAD))
 
     tunes = np.linspace(0.0, 1.2, 120001)
     susceptance = np.array([(core(tune) + inductor).imag for tune in tunes])
@@ -228,9 +230,13 @@ def test_fingers_sit_on_their_tank_nodes(rfmode):
     lines = subckt.splitlines()
     assert lines[0] == ".subckt varactor_fingers tankp tankn vtune"
     flag = f"rfmode={int(rfmode)}"
-    assert lines[1] == f"X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0 {flag}"
-    assert lines[2] == f"X1 vtune tankn vtune vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0 {flag}"
-    assert lines[3] == f"X2 vtune tankn vtune vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0 {flag}"
+    devices = [line for line in lines if line.startswith("X")]
+    assert devices == [f"X0 vtune tankp vtune vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0 {flag}",
+                       f"X1 vtune tankn vtune vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0 {flag}",
+                       f"X2 vtune tankn vtune vtune sg13_lv_nmos w=5u l=0.25u pre_layout=0 {flag}"]
+    fringes = [line.split() for line in lines if line.startswith("C")]
+    assert len(fringes) == (6 if rfmode else 0)
+    assert sum(float(fringe[3]) for fringe in fringes) == pytest.approx(3 * FRINGE_FARAD * rfmode, rel=1e-3)
     assert lines[-1] == ".ends varactor_fingers"
 
 
@@ -254,7 +260,8 @@ def test_finger_loss_at_the_wiring_free_setting(tmp_path, monkeypatch):
     # 1e-4 of the wiring is left, so the setting is that of a core with no wiring loss
     tune, _, _ = expected(27, wire_ohm=1e-4)
     capacitance = VARACTOR["c0"] + VARACTOR["c1"] * tune
-    varactor = {rf: 1 / (1e-3 + rf * VARACTOR["r_rf"] + 1 / (1j * OMEGA * capacitance)) for rf in (1, 0)}
+    varactor = {rf: 1 / (1e-3 + rf * VARACTOR["r_rf"] + 1 / (1j * OMEGA * capacitance)) + rf * 1j * OMEGA * FRINGE_FARAD
+                for rf in (1, 0)}
     result = make_core(tmp_path, monkeypatch, wiring=1e-4).measure_fingers()
     assert result.tune == pytest.approx(tune, abs=1e-3)
     assert result.loss == pytest.approx(varactor[1].real, rel=5e-3)
