@@ -26,7 +26,8 @@ WIRING_TC1 = 3.5e-3
 # model drops it from 2e-16 (cfrw of the default model) to 1e-18 and leaves it to the extraction,
 # but Magic's rules for the kit hold no coupling between poly and diffusion at all. We put the
 # difference back between gate and drain and between gate and source, over the default card's
-# charge width (w - 10 nm), which gives 1.986 fF for a 5 um finger as the default model does.
+# charge width (w - 10 nm). That is 1.986 fF for a 5 um finger, the step that the same change of
+# cfrw makes on the default model.
 FRINGE_PER_UM = 2e-16 - 1e-18
 FRINGE_WIDTH_OFFSET_UM = -0.01
 
