@@ -354,3 +354,34 @@ peak gain still agrees with the transistors' within 0.14 dB at every corner
 transistors one by one, and its IIP3 rests on a pair scaled down by half.
 Not fixed yet: the tank's loss has to be measured with the tail truly off,
 for example by a block deck of the stage without ``qctl``.
+
+Merged rows off by 1.1 % at the lower setting
+---------------------------------------------
+
+With the varactors' outer fringe put back (see "Varactor model of the tank
+core"), the fixed capacitance of the core rose by 0.49 pF per half and its
+setting for 3.6 GHz moved down, from 0.401 to 0.342 V at tt. There the merged
+rows read more loss than every finger on its own by 1.11 % at tt, 1.35 % at
+slow_cold and 0.90 % at fast_hot, against 0.47, 0.56 and 0.40 % at the old
+settings (``TANK_LOSS_FULL=1 signoff sim signoff/core.toml tank_loss`` at every
+corner, RC-extracted core, before and after the fringe). The merged_loss row
+allows 1 %, so ``signoff run signoff/core.toml`` fails it at tt.
+
+The fringe itself is not the cause. At tt and 0.342 V the merged netlist
+without the fringe is off by 1.17 % as well, and spreading the fringe over
+every finger's own terminals moves the loss by 0.015 %. The cause is the well.
+Magic extracts the p-well under a row as a chain of 38.4 ohm between the body
+pieces of neighbouring fingers, with 110 ohm from each end to the taps, and a
+merged row sends the body current of all 41 fingers through the one piece of
+the finger that carries it. Putting every finger's body on that piece in the
+full netlist gives the merged figure within 0.05 %. Nearer the bottom of
+V_tune more of the gate's current goes to the well instead of the channel, so
+the error grows as the setting falls.
+
+Not fixed yet, and the row is pending. A merged row whose body current is
+spread evenly over its fingers' well pieces (a voltage source at the mean of
+their voltages, and a current-controlled source into each piece) came to
+0.59 % at tt, tried by hand on that run's netlist. It is not in the writer,
+because it puts controlled sources beside every merged instance in every
+stage bench, and their effect on the operating points at slow_cold has not
+been checked.
