@@ -1,0 +1,171 @@
+Varactor model of the tank core
+===============================
+
+The core's varactor bank has 246 fingers of 5 x 0.2 um per half, drawn as six
+rows of 41 in one isolated p-well on ``vtune``. Every bench of the core and of
+the stage simulates these fingers from the RC-extracted layout on the kit's RF
+model (``rfmode=1``), each row merged into one instance with ``m=41``, and with
+the outer gate fringe that this model leaves to the extraction put back as
+plain capacitors. One netlist writer does all three in one place. The
+``resonance`` bench, which holds the locked row core_f0_top, now goes through
+it too, so the top of the tuning range is judged on the same varactor as every
+other row. Before, it ran on the kit's default model, and the two models put
+the core's resonance at V_tune = 5 % of VDD 250 MHz apart at tt (3.926 GHz on
+the default model, 4.176 GHz on the RF model).
+
+The outer fringe
+----------------
+
+The kit's PSP cards give a MOS gate an outer fringe capacitance to its source
+and drain, 2e-16 F per um of width at each gate edge (``cfrw``). The default
+card keeps it on every device. On an extracted device (``pre_layout=0``) the RF
+card cuts it to 1e-18 and expects the extraction to hold the rest. The RF card
+also widens the charge width by 0.48 um (``dwq``), which adds intrinsic
+capacitance at every bias, so the two models differ by more than the fringe.
+
+We measured one finger (w = 5 um, l = 0.2 um, drain, source and well tied, tt,
+27 C, 100 MHz) at ``pre_layout=0``. The third column is the RF card with the
+default card's ``cfrw`` put in by hand, and a fourth run of the default card
+with ``cfrw`` at 1e-18 read 3.698 fF at 0.06 V.
+
+.. list-table:: Gate capacitance of one finger in fF
+   :header-rows: 1
+
+   * - V_tune (gate to well)
+     - Default model
+     - RF model
+     - RF model with the default fringe
+   * - 0.06 V
+     - 5.684
+     - 4.267
+     - 6.444
+   * - 0.3 V
+     - 6.330
+     - 5.116
+     - 7.293
+   * - 0.4 V
+     - 8.601
+     - 8.168
+     - 10.346
+   * - 0.6 V
+     - 10.729
+     - 11.022
+     - 13.199
+   * - 1.14 V
+     - 11.728
+     - 12.349
+     - 14.526
+
+The fringe does not move with V_tune. Taking ``cfrw`` from 2e-16 down to 1e-18
+takes 1.986 fF off a finger on the default card (2 x 1.99e-16 F/um over its
+charge width of 4.99 um) and 2.177 fF on the RF card, whose charge width is
+0.48 um wider.
+
+What Magic extracts
+-------------------
+
+Magic's extraction rules for the kit put poly and diffusion on one plane and
+hold no coupling between them, so the gate edge to the source and drain
+diffusion is never extracted. To see what is extracted around a finger, we cut
+a window from the RC-extracted layout (one finger from stripe centre to stripe
+centre, and one whole row of 41, each with half the gate bands above and below)
+and extracted it with the same rules, once with every layer and once with poly
+and Metal1 alone.
+
+.. list-table:: Extracted capacitance from the gate per finger in fF
+   :header-rows: 1
+
+   * - Window
+     - To source, drain and their straps
+     - To the well
+   * - One finger, every layer
+     - 0.718
+     - 0.210
+   * - One row of 41, every layer
+     - 0.723
+     - 0.215
+   * - One finger, poly and Metal1 alone
+     - 0.095
+     - 0.181
+
+The only coupling near the gate edge is the fringe of the Metal1 stripes onto
+the gate, 0.048 fF at each edge. Most of the rest is the Metal3 and Metal4
+``vtune`` sheets under the Metal5 gate plate, which is wiring, and the poly over
+the well. The whole core holds 247.1 fF from each tank node to ``vtune``,
+1.00 fF per finger with all the wiring, about half the model's fringe even if
+all of it were fringe.
+
+So the extraction does not hold the fringe that the RF model drops. The writer
+adds the step measured on the default card, 2 x (2e-16 - 1e-18) F/um x 4.99 um
+= 1.986 fF per finger, as two plain capacitors, gate to drain and gate to
+source. A merged row gets 41 times that on its instance's terminals, so each
+half carries 12 capacitors of 40.7 fF, 0.489 pF in all. These capacitors stand
+for a part of the device model, not for a drawn device, so they are not the
+kit's MIM. The Metal1 fringe that the extraction already holds (0.095 fF per
+finger, 23 fF per half) may overlap with part of the model's fringe. We leave
+it in, because it moves f0 by about 0.2 %.
+
+Results
+-------
+
+The figures of the core come from ``signoff run signoff/core.toml -j 2`` at
+commit e99e2d0, on ``tank_core`` extracted with resistance from its layout. The
+default model's f0 is printed by the same ``resonance`` runs as information.
+The stage's tuning ends come from ``signoff sim signoff/resonator.toml tune
+--corner tt,slow_cold,fast_hot --samples 0 -j 2`` at the same commit, with the
+same extracted core and the other leaves as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - core_f0_top, RF model with the fringe (at least 3.75 GHz)
+     - 3.859 GHz
+     - 3.806 GHz
+     - 3.906 GHz
+   * - core_f0_top, default model (information)
+     - 3.926 GHz
+     - 3.870 GHz
+     - 3.978 GHz
+   * - Tail current of the ``resonance`` runs
+     - 1.466 mA
+     - 1.283 mA
+     - 1.612 mA
+   * - tank_loss (at most 3 mS)
+     - 1.318 mS
+     - 1.279 mS
+     - 1.396 mS
+   * - V_tune of the tank_loss setting
+     - 0.342 V
+     - 0.422 V
+     - 0.263 V
+   * - Stage f0_high, Q set for 60 MHz (at least 3.75 GHz)
+     - 3.814 GHz
+     - 3.762 GHz
+     - 3.858 GHz
+   * - Stage f0_low, Q set for 60 MHz (at most 3.45 GHz)
+     - 3.016 GHz
+     - 3.012 GHz
+     - 3.015 GHz
+
+With the fringe in place the core resonates 67 MHz lower at tt than on the
+default model, because the RF card's wider charge width adds more than its
+missing fringe took away. The RF model without the fringe gave 4.176 GHz at
+tt (the RF deck of ``signoff sim signoff/core.toml resonance --corner tt`` at
+the same commit, rerun by hand with the fringe capacitors removed). Every core_f0_top is met, the lowest by
+56 MHz at slow_cold. The stage's top end is tighter, 12 MHz over its limit at
+slow_cold, because the LNA and the follower add their own capacitance.
+
+The core's setting for 3.6 GHz moved from 0.401 to 0.342 V at tt, so the
+extra fixed capacitance lowers the core's loss from 1.59 to 1.32 mS per half.
+At that setting the merged rows read 1.1 % more loss than every finger on its
+own, over the 1 % of the merged_loss row (see "Merged rows off by 1.1 % at
+the lower setting" in the design failures).
+
+Not run here: the rest of ``signoff/resonator.toml`` (every stage row other
+than the tuning ends), ``make temperature`` and ``make varactor-rf`` with the
+fringe. Those figures in the datasheet come from the run before the fringe was
+added.
