@@ -5,11 +5,11 @@ set pair_w 96
 set pair_l 0.13
 set pair_nf 24
 set tail_w 256
-set tail_l 0.5
-set tail_nf 32
+set tail_l 2
+set tail_nf 16
 set diode_w 16
-set diode_l 0.5
-set diode_nf 2
+set diode_l 2
+set diode_nf 1
 set var_w 1230
 set var_l 0.2
 set var_nf 246
@@ -287,7 +287,9 @@ foreach kind $pattern {
     }
     incr index
 }
-set tail_edge [expr {$row_width / 2.0}]
+# The itail track and the gate line end past the outer gate vias, which keeps them clear of the
+# links to the pair at the ends of a row of long fingers.
+set tail_edge [expr {($row_width - $tail_cell) / 2.0 + [gate_x 0 $tail_l 2 1] + 0.3}]
 paint_box m3 [expr {-$link_x - 0.5}] [expr {$tail_y + $drain_low}] [expr {$link_x + 0.5}] [expr {$tail_y + $drain_high}]
 paint_box m3 [expr {-$vss_x - 0.5}] [expr {$tail_y + $vss_low}] [expr {$vss_x + 0.5}] [expr {$tail_y + $vss_high}]
 paint_box m3 [expr {-$tail_edge}] [expr {$tail_y + $itail_low}] $tail_edge [expr {$tail_y + $itail_high}]

@@ -29,7 +29,7 @@ C {lab_pin.sym} 640 -160 0 1 {name=l7 sig_type=std_logic lab=tankp}
 N 580 -160 500 -160 {lab=vss}
 C {lab_pin.sym} 500 -160 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {96u/0.13u in 4u fingers: widened twice to hold Vgs near flat up to the 4 mA ceiling} 240 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=MD l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 160 0 0 {name=MD l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 130 120 110 {lab=itail}
 C {lab_pin.sym} 120 110 0 1 {name=l9 sig_type=std_logic lab=itail}
 N 120 190 120 210 {lab=vss}
@@ -38,7 +38,7 @@ N 80 160 60 160 {lab=itail}
 C {lab_pin.sym} 60 160 0 0 {name=l11 sig_type=std_logic lab=itail}
 N 120 160 200 160 {lab=vss}
 C {lab_pin.sym} 200 160 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 430 160 0 0 {name=MT l=0.5u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 160 0 0 {name=MT l=2u w=256u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 450 130 450 110 {lab=tail}
 C {lab_pin.sym} 450 110 0 1 {name=l13 sig_type=std_logic lab=tail}
 N 450 190 450 210 {lab=vss}
@@ -47,8 +47,9 @@ N 410 160 390 160 {lab=itail}
 C {lab_pin.sym} 390 160 0 0 {name=l15 sig_type=std_logic lab=itail}
 N 450 160 530 160 {lab=vss}
 C {lab_pin.sym} 530 160 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {16:1 mirror in 8u fingers} 40 260 0 0 0.3 0.3 {}
-T {L=0.5u: sized for Vdsat of 0.2 V at the 4 mA ceiling} 40 290 0 0 0.3 0.3 {}
+T {16:1 mirror in 16u fingers, MD's one finger in the middle of the row} 40 260 0 0 0.3 0.3 {}
+T {L=2u, width kept: MT's drain follows VDD while MD sits at its Vgs, and this kit's drain-induced} 40 290 0 0 0.3 0.3 {}
+T {threshold shift stays on long devices, so the overdrive is raised too (0.16 V over Vdsat at the slow_cold ceiling)} 40 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -160 0 0 {name=MV1 l=0.2u w=1230u ng=246 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 -190 940 -210 {lab=vtune}
 C {lab_pin.sym} 940 -210 0 1 {name=l17 sig_type=std_logic lab=vtune}
