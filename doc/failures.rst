@@ -380,3 +380,22 @@ another path through the solver than the 492 separate fingers did, and the
 old retries (rshunt, then junction gmin) had not cleared a case like it in
 the review's runs. Source stepping (``.option gminsteps=0``) is now the first
 retry, and it found the true point in 4 s.
+
+Tail mirror lengthened at twice the width
+-----------------------------------------
+
+The tail followed the supply. With vq held at tt it read 1.325, 1.400 and
+1.481 mA at 1.08, 1.2 and 1.32 V (11.2 %), because MT's drain follows VDD
+from 0.53 to 0.75 V while MD sits at its own Vgs of 0.37 V. The planned fix,
+L = 1 um with both widths doubled, took that only to 9.4 % (``make qctl``,
+the held deck at tt on the schematic). The kit's NMOS keeps much of its
+drain-induced threshold shift at long L (see Bias current moved with the
+supply), and at an unchanged overdrive that shift sets the error. Keeping
+the overdrive needed L = 4 um at four times the width for 5.5 %. Raising the
+overdrive works as well as the length: the mirror is now L = 2 um at its
+old widths (256 um and 16 um), the tail reads 1.366, 1.400 and 1.442 mA
+(5.4 %), and MT keeps 0.16 V over its Vdsat of 0.25 V at the Q control's
+ceiling at slow_cold. Holding MD's drain at the tail node's level was not
+taken. The tail node sits 0.1 V below MD's gate at the slow_cold ceiling and
+up to 0.38 V above it at 1.32 V, so a replica cascode over the diode can't
+follow it, and an amplifier would be needed inside ``tank_core``.
