@@ -1,6 +1,7 @@
 """The extracted tank_core with the losses that Magic and the kit's default model leave out."""
 
 import re
+from collections import Counter
 from pathlib import Path
 from typing import NamedTuple
 
@@ -64,6 +65,17 @@ def merge_key(tokens):
     return gate, net(drain), net(source), net(body), model.lower(), size
 
 
+def carrier(group):
+    """The finger whose terminals a merged group takes: the middle one of those on the group's most
+    common drain and source nodes. A row's end finger can have a drain node of its own behind a
+    resistor, and all of a row's current sent through it reads about 2 % more loss."""
+    channels = [(line.split()[1], line.split()[3]) for line in group]
+    counts = Counter(channels)
+    common = max(counts.values())
+    candidates = [line for line, channel in zip(group, channels) if counts[channel] == common]
+    return candidates[(len(candidates) - 1) // 2]
+
+
 def with_core_losses(text, rfmode=True, merge=True):
     """The extracted core with its wiring resistors following temperature and, with ``rfmode``, its
     varactor fingers on the kit's RF model.
@@ -72,9 +84,10 @@ def with_core_losses(text, rfmode=True, merge=True):
     netlist without one fails. The kit's gate and body terms are per instance, so a multi-finger
     varactor would get them once for all its fingers; such a device is refused rather than given a
     false Q. With ``merge`` the fingers of each group in parallel (see merge_key) become one instance
-    with m equal to their count, on the terminals of the group's middle finger, because the RF model's
-    NQS nodes make hundreds of separate fingers slow. Returns the text with the number of fingers on
-    the RF model, the number of resistors changed and the number of varactor instances written.
+    with m equal to their count, on the terminals of the finger that carrier picks, because the RF
+    model's NQS nodes make hundreds of separate fingers slow. Returns the text with the number of
+    fingers on the RF model, the number of resistors changed and the number of varactor instances
+    written.
     """
     out = []
     groups = {}
@@ -109,8 +122,7 @@ def with_core_losses(text, rfmode=True, merge=True):
             lines.append(item)
             continue
         group = groups[item]
-        middle = group[(len(group) - 1) // 2]
-        lines.append(middle + (f" m={len(group)}" if len(group) > 1 else "") + " rfmode=1")
+        lines.append(carrier(group) + (f" m={len(group)}" if len(group) > 1 else "") + " rfmode=1")
     varactors = sum(len(group) for group in groups.values())
     return CoreNetlist("\n".join(lines) + "\n", varactors, resistors, len(groups))
 

@@ -70,6 +70,19 @@ def test_fingers_of_a_row_become_one_instance():
     assert all(" m=5 rfmode=1" in line for line in merged)
 
 
+def test_a_finger_on_a_drain_node_of_its_own_does_not_carry_the_row():
+    # as extracted: a row's sheet is one channel node, and one end finger reaches it through a resistor
+    text = rows(halves=("tankp",), rows_per_half=1, fingers_per_row=5)
+    for index in range(5):
+        text = text.replace(f"X{index} vtune__label2xt{index} ", f"X{index} vtune__label2xt90 ")
+        text = text.replace(f"tankp__label0xt0 vtune__label2xt{index} ", "tankp__label0xt0 vtune__label2xt90 ")
+    text = text.replace("X2 vtune__label2xt90 ", "X2 vtune__label2xt91 ")
+    merged = [line for line in with_core_losses(text).text.splitlines() if line.startswith("X")]
+    assert len(merged) == 1
+    assert merged[0].startswith("X1 vtune__label2xt90 tankp__label0xt0 vtune__label2xt90 ")
+    assert merged[0].endswith(" m=5 rfmode=1")
+
+
 def test_without_merge_every_finger_stays():
     core = with_core_losses(rows(), merge=False)
     assert (core.varactors, core.instances) == (30, 30)
