@@ -262,10 +262,11 @@ from the review of the plan revised after it.
      - With the real loss the tail's ceiling at slow_cold sits in triode
        with the first cut's pair and tail.
      - major
-     - Pair twice as wide (96 um), tail 256 um at L = 0.5 um.
+     - Pair twice as wide (96 um), tail 256 um, at L = 0.5 um first and
+       at L = 2 um since the tail was found to follow the supply.
      - ``make qctl`` headroom deck at slow_cold with vq at 0.95 VDD: the
-       tail 250 mV above its Vdsat, the pair 467 mV, the mirror's input
-       276 mV.
+       tail 160 mV above its Vdsat, the pair 465 mV, the mirror's input
+       235 mV.
    * - 26
      - The core's loss moves with temperature, and Magic's resistors carry
        no temperature coefficient.
