@@ -404,13 +404,18 @@ full netlist gives the merged figure within 0.05 %. Nearer the bottom of
 V_tune more of the gate's current goes to the well instead of the channel, so
 the error grows as the setting falls.
 
-Not fixed yet, and the row is pending. A merged row whose body current is
-spread evenly over its fingers' well pieces (a voltage source at the mean of
-their voltages, and a current-controlled source into each piece) came to
-0.59 % at tt, tried by hand on that run's netlist. It is not in the writer,
-because it puts controlled sources beside every merged instance in every
-stage bench, and their effect on the operating points at slow_cold has not
-been checked.
+The merged row had taken the terminals of the middle finger in netlist
+order, which on the redrawn tail's layout was a row's end finger with a drain
+node of its own behind a resistor. The merge now takes the middle finger among
+those on the row's most common drain and source node, and with it the merged
+rows read 0.62, 0.37 and 0.70 % more loss than every finger at tt, slow_cold
+and fast_hot (the command of ``make merge-check``, RC-extracted core with the
+tail at L = 2 um and the fringe). A merged row still sends its well current
+through one piece of the well, so the figure grows as the setting falls. A row
+whose body current is spread evenly over its fingers' well pieces (a voltage
+source at the mean of their voltages and a current-controlled source into
+each piece) came to 0.59 % at tt by hand on the earlier layout, and stays out
+of the writer because it puts controlled sources beside every merged row.
 
 Tail mirror lengthened at twice the width
 -----------------------------------------
