@@ -10,7 +10,10 @@ from a second round, on the first cut's netlists and the revised plan for
 temperature, linearity, layout and the model. Findings 18 to 23 came from a
 third round on the signed-off stage, read as it will be built (Magic's RC
 extraction of the core and the kit's RF model on its varactors), and 24 to 28
-from the review of the plan revised after it.
+from the review of the plan revised after it. Findings 29 to 33 came from a
+fourth round on the tank as built, with the core RC-extracted and the RF model
+on every varactor finger, and 34 to 38 from the review of the plan revised
+after it.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +293,94 @@ from the review of the plan revised after it.
      - Coarse-then-fine sweeps in one run under KLU, operating points
        started with gmin stepping, ``tune`` seeded from the nearest setting.
      - CPU minutes of the whole ``.ci/run``, printed in the README.
+   * - 29
+     - CPU time: with the RF model on 492 separate varactor fingers the
+       whole ``.ci/run`` took 74 minutes of wall time on 8 cores, and one
+       ``ring30`` at tt 16.7 minutes.
+     - blocker
+     - The writer merges the fingers of each row (one gate node, drain,
+       source and body on the same nets) into one instance with ``m``; the
+       operating-point retries start with source stepping.
+     - ``merged_loss``, a row of our own in ``core.toml``: ``tank_loss``
+       with merged rows against every finger at tt, at most 1 %, and
+       ``make merge-check`` at every corner (0.62, 0.37 and 0.70 % at tt,
+       slow_cold and fast_hot). CPU minutes of the whole ``.ci/run`` and of
+       each bench in the README.
+   * - 30
+     - The two kit models give two varactor banks: the RF model with
+       ``pre_layout=0`` drops the gate's outer fringe, so the locked
+       resonance row and the stage rows saw different capacitances.
+     - major
+     - ``resonance`` runs through the same writer as the stage. Magic's
+       rules for the kit hold no poly to diffusion coupling, so the writer
+       puts the default card's fringe back, 1.986 fF per finger.
+     - ``doc/varactor_model.rst``: core_f0_top 3.859, 3.806 and 3.906 GHz
+       on the RF model with the fringe against 3.926, 3.870 and 3.978 GHz
+       on the default model; the tuning ends from ``tune``.
+   * - 31
+     - The tail follows the supply: the supply row read 49.8 to 69.7 MHz.
+     - major
+     - Tail mirror at L = 2 um with its width kept (L = 1 um at twice the
+       width took the spread only from 11.2 to 9.4 %).
+     - ``supply`` at tt (56.6 to 62.7 MHz in ``signoff sim`` on the redrawn
+       core before the fringe); ``make qctl`` (tail 1.366 to 1.442 mA from
+       1.08 to 1.32 V with vq held); ``make crossings`` at 1.08 and 1.32 V.
+   * - 32
+     - The model's tank was measured with the Q control's floor current
+       on, so its pair was scaled by about 0.5 in the trim.
+     - major
+     - The model bench measures the tank with no current into the tail
+       mirror.
+     - ``model`` at every corner prints ``model_pair_scale``.
+   * - 33
+     - The stretch rows can't both be met by moving the LNA's share alone.
+     - major
+     - Coupling MIMs of the varactor sections (Tuning curve).
+     - The tuning curve's step, not built yet. Both stretch rows stay
+       printed and pending.
+   * - 34
+     - Merging alone does not close the CPU budget: 32 full trims of 10 to
+       20 sweeps a sign-off.
+     - major
+     - Trims start from prior slopes above the Q control's floor and hold
+       vq until f0 is within 30 MHz; one operating point an AC run;
+       later points are one sweep of 41 to 121 points around the last
+       peak; operating points start from the last one after V_tune steps
+       of up to 0.1 V. One ngspice session per trim was measured and not
+       taken: ngspice solves every operating point of a session from
+       scratch (330 gmin iterations, 1 s at tt), while a new run from the
+       last point's ``.nodeset`` loads in 1.1 s and converges in 6
+       iterations.
+     - CPU minutes of the whole ``.ci/run`` and of each bench in the
+       README; ``sweeps`` printed by every trimmed bench.
+   * - 35
+     - No fixed MIM covers both crossings with coupling MIMs at three times
+       the setting's capacitance.
+     - major
+     - Ratio defined against the section's C_max (Tuning curve).
+     - The tuning curve's step, not built yet.
+   * - 36
+     - The coupling MIMs' bottom plates couple to the substrate on an
+       ideal node.
+     - major
+     - Bottom plates on the section side, Metal1 shields to vss (Tuning
+       curve).
+     - The tuning curve's step, not built yet.
+   * - 37
+     - The writer found varactors by drain, source and body on ``vtune``
+       and would have merged by gate node alone.
+     - minor
+     - Varactors found by their body on the isolated well; fingers merged
+       only where all four terminal nets agree.
+     - ``tests/test_rfmode.py``: the drawn bank merges to its 12 rows and
+       492 fingers; fingers on another channel net or of another size stay
+       apart. Every stage and core bench checks the count against the
+       schematic.
+   * - 38
+     - A merged row's mismatch draw was said to overstate the bank's
+       mismatch sixfold.
+     - minor
+     - The kit divides the threshold and mobility sigmas by the square
+       root of m times the area; only the width and length draws are
+       overstated.
+     - ``doc/mismatch.rst``.
