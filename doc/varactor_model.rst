@@ -161,11 +161,40 @@ slow_cold, because the LNA and the follower add their own capacitance.
 
 The core's setting for 3.6 GHz moved from 0.401 to 0.342 V at tt, so the
 extra fixed capacitance lowers the core's loss from 1.59 to 1.32 mS per half.
-At that setting the merged rows read 1.1 % more loss than every finger on its
-own, over the 1 % of the merged_loss row (see "Merged rows off by 1.1 % at
-the lower setting" in the design failures).
 
-Not run here: the rest of ``signoff/resonator.toml`` (every stage row other
-than the tuning ends), ``make temperature`` and ``make varactor-rf`` with the
-fringe. Those figures in the datasheet come from the run before the fringe was
-added.
+Merged rows
+-----------
+
+Each row of 41 fingers runs as one instance with ``m = 41`` on the terminals
+of its middle finger among those on the row's common drain and source node.
+``make merge-check`` runs ``tank_loss`` at every corner with the merged rows
+and, at the merged run's V_tune, once more with every finger on its own. The
+merged_loss row of ``core.toml`` holds the difference to 1 % at tt in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - tank_loss, merged rows
+     - 1.310 mS
+     - 1.266 mS
+     - 1.396 mS
+   * - tank_loss, every finger
+     - 1.302 mS
+     - 1.262 mS
+     - 1.387 mS
+   * - Difference (at most 1 %)
+     - 0.62 %
+     - 0.37 %
+     - 0.70 %
+
+These come from the command of ``make merge-check`` (``TANK_LOSS_FULL=1
+signoff sim signoff/core.toml tank_loss``) at commit ae91419, with the tail at
+L = 2 um and the fringe in the writer. A merged row sends the well current of
+its 41 fingers through one piece of the extracted p-well, which is a chain of
+about 38 ohm from finger to finger, so the difference grows as the setting
+falls toward the bottom of V_tune, where more of the gate's current goes to the
+well.
