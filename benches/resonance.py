@@ -4,7 +4,7 @@
 import sys
 
 from qbpf.resonance import measure
-from qbpf.spice import SimulationError
+from qbpf.spice import SimulationError, cpu_seconds
 from qbpf.stage import report
 from qbpf.tankloss import Core
 
@@ -21,6 +21,7 @@ def main():
     # the kit's default model keeps its own fringe, and its f0 is information only
     report(f0_top_ghz=rf.f0 / 1e9, tail_ma=rf.tail * 1e3, tune_v=rf.tune, f0_top_default_ghz=default.f0 / 1e9,
            rf_fingers=core.varactors)
+    report(cpu_s=cpu_seconds())
     return 0
 
 

@@ -19,14 +19,15 @@ def runs(tmp_path):
     write_log(stage, "ac60", "tt", "f0_ghz = 3.6\ncpu_s = 30\n")
     write_log(stage, "ac60", "tt_sample_1", "cpu_s = 12.5\n")
     write_log(stage, "ring30", "slow_cold", "decay_ratio = 0.02\ncpu_s = 240\n")
-    write_log(stage / "faults" / "lna_cascode_quarter", "ac60", "fast_hot", "cpu_s = 7.5\n")
+    write_log(stage / "faults" / "lna_cascode_quarter" / "run", "ac60", "fast_hot", "cpu_s = 7.5\n")
     core = tmp_path / "core"
     write_log(core, "tank_loss", "tt", "loss_ms = 1.59\ncpu_s = 60\n")
     return stage, core
 
 
 def test_seconds_add_up_per_bench(runs):
-    assert bench_seconds(runs) == {"ac60": (3, 50.0), "ring30": (1, 240.0), "tank_loss": (1, 60.0)}
+    assert bench_seconds(runs) == {"ac60": (2, 42.5), "ac60 (fault lna_cascode_quarter)": (1, 7.5),
+                                   "ring30": (1, 240.0), "tank_loss": (1, 60.0)}
 
 
 def test_table_puts_the_largest_first_with_shares(runs):
@@ -34,7 +35,7 @@ def test_table_puts_the_largest_first_with_shares(runs):
     rows = [line.split() for line in text.splitlines() if line[:1].isalpha()][1:]
     assert [row[0] for row in rows[:3]] == ["ring30", "tank_loss", "ac60"]
     assert rows[0] == ["ring30", "1", "4.0", "40", "%"]
-    assert rows[2] == ["ac60", "3", "0.8", "8", "%"]
+    assert rows[2] == ["ac60", "2", "0.7", "7", "%"]
     assert "everything else" in text and " 4.2     42 %" in text.split("everything else")[1].splitlines()[0]
     assert "whole run" in text and "10.0" in text.split("whole run")[1].splitlines()[0]
 

@@ -17,8 +17,9 @@ class CpuError(RuntimeError):
 def bench_seconds(run_folders):
     """``{bench: (runs, seconds)}`` over every command.log below the given folders.
 
-    A run folder holds spec/BENCH/WHERE/command.log for each run of a command bench; faults keep
-    the same layout deeper down. A log without exactly one readable cpu_s line fails.
+    A run folder holds spec/BENCH/WHERE/command.log for each run of a command bench, and a fault's
+    reruns the same below faults/FAULT/, counted apart. A log without exactly one readable cpu_s line
+    fails.
     """
     totals = defaultdict(lambda: [0, 0.0])
     for folder in run_folders:
@@ -39,6 +40,9 @@ def bench_seconds(run_folders):
             if not seconds >= 0.0:
                 raise CpuError(f"{log}: cpu_s = {values[0]} is negative")
             bench = log.parent.parent.name
+            parts = log.relative_to(folder).parts
+            if "faults" in parts[:-1]:
+                bench += f" (fault {parts[parts.index('faults') + 1]})"
             totals[bench][0] += 1
             totals[bench][1] += seconds
     return {bench: (runs, seconds) for bench, (runs, seconds) in totals.items()}
@@ -48,23 +52,23 @@ def table(benches, total_seconds=None):
     """A reStructuredText table of the benches, largest first, with their share of ``total_seconds``."""
     rows = sorted(benches.items(), key=lambda item: (-item[1][1], item[0]))
     benches_seconds = sum(seconds for _, seconds in benches.values())
-    lines = ["======================  ======  ============  =======",
-             "Bench                   Runs    CPU minutes   Share",
-             "======================  ======  ============  ======="]
+    lines = ["================================  ======  ============  =======",
+             "Bench                             Runs    CPU minutes   Share",
+             "================================  ======  ============  ======="]
 
     def share(seconds):
         return f"{100 * seconds / total_seconds:.0f} %" if total_seconds else "-"
 
     for bench, (runs, seconds) in rows:
-        lines.append(f"{bench:<22}  {runs:>6}  {seconds / 60:>12.1f}  {share(seconds):>7}")
-    lines.append(f"{'all command benches':<22}  {sum(r for r, _ in benches.values()):>6}  "
+        lines.append(f"{bench:<32}  {runs:>6}  {seconds / 60:>12.1f}  {share(seconds):>7}")
+    lines.append(f"{'all command benches':<32}  {sum(r for r, _ in benches.values()):>6}  "
                  f"{benches_seconds / 60:>12.1f}  {share(benches_seconds):>7}")
     if total_seconds:
         rest = total_seconds - benches_seconds
         if rest < 0:
             raise CpuError(f"the benches took {benches_seconds:.0f} s, more than the whole run's {total_seconds:.0f} s")
-        lines.append(f"{'everything else':<22}  {'':>6}  {rest / 60:>12.1f}  {share(rest):>7}")
-        lines.append(f"{'whole run':<22}  {'':>6}  {total_seconds / 60:>12.1f}  {'100 %':>7}")
+        lines.append(f"{'everything else':<32}  {'':>6}  {rest / 60:>12.1f}  {share(rest):>7}")
+        lines.append(f"{'whole run':<32}  {'':>6}  {total_seconds / 60:>12.1f}  {'100 %':>7}")
     lines.append(lines[0])
     return "\n".join(lines) + "\n"
 
