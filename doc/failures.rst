@@ -435,3 +435,15 @@ ceiling at slow_cold. Holding MD's drain at the tail node's level was not
 taken. The tail node sits 0.1 V below MD's gate at the slow_cold ceiling and
 up to 0.38 V above it at 1.32 V, so a replica cascode over the diode can't
 follow it, and an amplifier would be needed inside ``tank_core``.
+
+Top of the tuning range lost at ff with wcs MIM
+-----------------------------------------------
+
+Once the writer put back the varactors' outer fringe (0.49 pF per half), the
+crossing runs of ``make crossings`` found f0_high at 3.731 GHz at ff with wcs
+passives and 85 C, at both 1.08 and 1.32 V, against the 3.75 GHz of the
+specification's range. That crossing holds the most capacitance of all,
+thin gate oxide and MIM 10 % high together, and the CI corners never combine
+them. The fixed MIM per half went from two 26 x 14.75 um units to two
+26 x 13.5 um units, about 0.1 pF less, which the bottom of the range (near
+3.0 GHz at every corner) can spare.

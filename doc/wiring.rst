@@ -19,7 +19,7 @@ from the pair row at the bottom, over the MIM column, to the top of the
 varactor bank, so no tank current leaves the thick metals before it is above
 the devices it feeds.
 
-- The MIM column of each half (two 26 x 14.75 um units) sits directly above
+- The MIM column of each half (two 26 x 13.5 um units) sits directly above
   the pair row, with its top plate under the tank plates. The bottom plates of
   C1 and C2 share one Metal5 plate, so the current between the halves crosses
   the axis there.

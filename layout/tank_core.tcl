@@ -15,7 +15,7 @@ set var_l 0.2
 set var_nf 246
 set var_rows 6
 set mim_w 26
-set mim_l 14.75
+set mim_l 13.5
 set mim_m 2
 
 # Tank paths per half at the sizes above, by hand, from the kit's sheet and via figures

@@ -70,14 +70,14 @@ N 1260 -160 1340 -160 {lab=vtune}
 C {lab_pin.sym} 1340 -160 0 1 {name=l24 sig_type=std_logic lab=vtune}
 T {inversion-mode varactors in the isolated p-well} 860 -60 0 0 0.3 0.3 {}
 T {246 fingers of 5u x 0.2u per half: channel loss falls as L squared, the C swing held} 860 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C1 model=cap_cmim w=26e-6 l=14.75e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -160 0 0 {name=C1 model=cap_cmim w=26e-6 l=13.5e-6 m=2 spiceprefix=X}
 N 1800 -190 1800 -210 {lab=tankp}
 C {lab_pin.sym} 1800 -210 0 1 {name=l28 sig_type=std_logic lab=tankp}
 N 1800 -130 1800 -110 {lab=vss}
 C {lab_pin.sym} 1800 -110 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 -160 0 0 {name=C2 model=cap_cmim w=26e-6 l=14.75e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -160 0 0 {name=C2 model=cap_cmim w=26e-6 l=13.5e-6 m=2 spiceprefix=X}
 N 2000 -190 2000 -210 {lab=tankn}
 C {lab_pin.sym} 2000 -210 0 1 {name=l30 sig_type=std_logic lab=tankn}
 N 2000 -130 2000 -110 {lab=vss}
 C {lab_pin.sym} 2000 -110 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {2x 26u x 14.75u: 1.16 pF fixed per half, trimmed to keep core_f0_top about 120 MHz above 3.75 GHz at slow_cold} 1720 -60 0 0 0.3 0.3 {}
+T {2x 26u x 13.5u: 1.06 pF fixed per half, trimmed so that the stage still tunes to 3.75 GHz at ff with wcs MIM once the varactor fringe is in} 1720 -60 0 0 0.3 0.3 {}
