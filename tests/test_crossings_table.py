@@ -39,6 +39,8 @@ def test_cells_are_marked(crossings):
     assert cell(crossings, "fs", column("f0_high")) == "3.700 missed by 0.05 GHz"
     assert cell(crossings, "fs", column("startup_time")) == "3.25 missed by 0.25 us"
     assert cell(crossings, "fs", column("f0_low")) == "3.182 met"
+    assert cell(crossings, "fs", column("q_margin")) == "0.058 missed by 0.0921"
+    assert cell(crossings, "sf", column("q_margin")) == "0.238 met"
 
 
 def test_failed_trim_shows_in_every_cell_of_its_bench(crossings):
@@ -51,7 +53,7 @@ def test_failed_trim_shows_in_every_cell_of_its_bench(crossings):
 
 
 def test_missed_and_failed_lists(crossings):
-    assert crossings.missed() == [("fs", "f0_high"), ("fs", "startup_time")]
+    assert crossings.missed() == [("fs", "f0_high"), ("fs", "q_margin"), ("fs", "startup_time")]
     assert [(run.bench, run.label) for run in crossings.failed()] == [("ac60", "fs")]
 
 
@@ -69,7 +71,7 @@ def test_page_names_the_run(crossings):
     assert "``make crossings`` on " in text
     assert "with the tank core from its schematic" in text
     assert "- ``ac60`` at ``fs``, after 27 sweeps: the command of bench ac60 exited with 1: trim failed" in text
-    assert "2 figures missed their limits, and 1 run failed." in text
+    assert "3 figures missed their limits, and 1 run failed." in text
 
 
 def copy_of_cases(tmp_path):

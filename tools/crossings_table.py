@@ -28,6 +28,7 @@ COLUMNS = (
     Column("reject_3g1", "Rejection (dB)", ".2f"),
     Column("f0_low", "Lowest f0 (GHz)", ".3f"),
     Column("f0_high", "Highest f0 (GHz)", ".3f"),
+    Column("q_margin", "Q control margin", ".3f"),
     Column("startup_fast", "Start-up, 1 us ramp", ".3f"),
     Column("startup_slow", "Start-up, 100 us ramp", ".3f"),
     Column("startup_time", "Start-up time (us)", ".2f"),
@@ -37,8 +38,9 @@ COLUMNS = (
 # figures beside the judged ones, for the settings table
 EXTRA_FIGURES = {"ac60": ("tune_v", "vq_v", "sweeps"), "tune": ("sweeps",)}
 
-# "f0 high: tune 0.0540 V, f0 4.20532 GHz, bandwidth 59.96 MHz" from the tune bench
-TUNE_END = re.compile(r"^f0 (low|high): tune (\S+) V, f0 \S+ GHz, bandwidth \S+ MHz$", re.MULTILINE)
+# "f0 high: tune 0.0540 V, vq 0.3936 V, f0 4.20532 GHz, bandwidth 59.96 MHz" from the tune bench
+# (logs before the bench printed vq have no vq part)
+TUNE_END = re.compile(r"^f0 (low|high): tune (\S+) V,(?: vq \S+ V,)? f0 \S+ GHz, bandwidth \S+ MHz$", re.MULTILINE)
 CONTROL_MARGIN = 0.05
 
 
@@ -243,11 +245,14 @@ def main():
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--output", required=True)
     parser.add_argument("--config", default=str(ROOT / "benches" / "offline.toml"))
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "resonator.limits.toml"))
+    parser.add_argument("--limits", nargs="+", help="files with the rows: the locked limits and the project's own",
+                        default=[str(ROOT / "signoff" / "resonator.limits.toml"), str(ROOT / "signoff" / "resonator.toml")])
     args = parser.parse_args()
 
     try:
-        limits = read_limits(args.limits)
+        limits = {}
+        for path in args.limits:
+            limits.update(read_limits(path))
         crossings = read_crossings(args.folder, args.corners, limits, args.config)
         text = render(crossings, args.config)
     except RunError as error:

@@ -11,6 +11,12 @@ figure = "tune.f0_high_ghz"
 min = 3.75
 unit = "GHz"
 
+# a row of the project's own, beside the locked ones
+[[spec]]
+name = "q_margin"
+figure = "tune.q_margin"
+min = 0.15
+
 [[spec]]
 name = "setting_f0"
 figure = "ac60.f0_ghz"
