@@ -447,3 +447,20 @@ thin gate oxide and MIM 10 % high together, and the CI corners never combine
 them. The fixed MIM per half went from two 26 x 14.75 um units to two
 26 x 13.5 um units, about 0.1 pF less, which the bottom of the range (near
 3.0 GHz at every corner) can spare.
+
+Q control short at the bottom of the range, hot and at 1.08 V
+-------------------------------------------------------------
+
+The crossing runs of ``make crossings`` with the trimmed MIM met every locked
+row, but ``q_margin`` (a row of our own, at least 0.15) read 0.045 at ff with
+wcs passives and 0.070 at ss with wcs passives, both at 1.08 V and 85 C. The
+tight end is the lowest f0 that ``tune`` finds, V_tune at 95 % of VDD and f0
+near 3.0 GHz, far below the 3.45 GHz that the range needs. There the fully
+inverted varactors, hot, carry the most channel loss, and the Q control turns
+vq into tail current through rppd, which wcs makes 10 % high. The 60 MHz
+setting at that end needs vq = 0.977 V at both supplies, because vq is
+referred to vss, while the ceiling of the control at 1.08 V is 1.026 V. The
+tail mirror at L = 2 um raised every setting's vq by 0.05 to 0.08 V as well.
+The CI corners keep 0.18 at least. Not mended yet: the Q control's gain at the
+top of its range has to rise without steepening the 0.5 MHz per mV at the
+setting. Both cases are listed in ``signoff/pending``.
