@@ -75,7 +75,7 @@ def main():
     result = stage.trim(BW_TARGET_HZ)
 
     # ac60's own figures of the setting, with the mixer load on the deck
-    freq, h, _, current = stage.sweep(result.tune, result.q)
+    freq, h, _, current = stage.sweep(result.tune, result.q, points=SWEEP_POINTS)
     figures = acfigures.ac_figures(freq, h, reject_hz=REJECT_HZ)
 
     # port 1 driven with port 2 shorted in AC, then port 2 driven with port 1 on its source
