@@ -49,7 +49,8 @@ TONE_SETTLE_S = 35e-9
 TONE_STOP_S = 45e-9
 TONE_STEP_S = 4e-12
 
-PARALLEL_RUNS = 4
+# two at a time, since the machine is shared with other benches
+PARALLEL_RUNS = 2
 
 
 def block_deck(stage, title, body, control):
