@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from qbpf import acfigures, intermod, modelfit, resonator_model, spectrum, twotone
+from qbpf import acfigures, intermod, modelfit, resonator_model, spectrum, tailoff, twotone
 from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice, run_transients
 from qbpf.stage import (AC_SOURCE, CONTROL_OHM, CONVERGENCE, SOLVER, F0_TARGET_HZ, LOAD_FARAD, OPERATING_POINT, ROOT,
                         SOURCE_OHM, SWEEP_POINTS, SWEEP_START_HZ, SWEEP_STOP_HZ, Stage, control_range, report)
@@ -267,8 +267,11 @@ def main():
     small_signal_db = acfigures.gain_at(freq, h, F0_TARGET_HZ)
     gate = itail_gate(stage, result.tune, result.q)
 
-    # the tank without the pair: the stage with the tail off, the LNA and follower divided out
-    freq_off, h_off, _, _ = stage.sweep(result.tune, 0.0, points=SWEEP_POINTS)
+    # The tank without the pair: the stage at its setting with no current into the tail mirror, the
+    # LNA and follower divided out. vq at zero is not enough, because the Q control's floor still
+    # gives 0.3 to 0.6 mA of tail there and cancels about 40 % of the loss.
+    freq_off, h_off, qctl_current = tailoff.sweep(stage, result.tune, result.q, SWEEP_POINTS, SWEEP_START_HZ,
+                                                  SWEEP_STOP_HZ)
     freq_lna, gm, zin = lna_block(stage)
     freq_fol, af, follower_in, follower_out = follower_block(stage)
     same_grid(freq, freq_off, freq_lna, freq_fol)
@@ -308,6 +311,7 @@ def main():
         tank_l_nh=tank.l * 1e9,
         tank_c_pf=tank.c * 1e12,
         tank_g_ms=tank.g * 1e3,
+        tank_qctl_ua=qctl_current * 1e6,
         tank_fit_rms=tank.rms_rel,
         cfix_pf=measured.c_fix * 1e12,
         tune_r_kohm=r_tune / 1e3,
