@@ -173,6 +173,20 @@ def core_block(stage, setting, itail_gate):
     return voltages, admittance.imag / (2.0 * math.pi * F0_TARGET_HZ), admittance.real
 
 
+def pair_capacitance(stage, setting, itail_gate):
+    """The core's differential capacitance at the setting's tail less that with the tail off, at zero offset."""
+    body = [
+        "vitail itail 0 0",
+        f"vtune_set vdd vt {setting:.9g}",
+        "xcore tp tn vt itail vdd 0 tank_core",
+        "vp tp vdd dc 0 ac 0.5",
+        "vn tn vdd dc 0 ac -0.5",
+    ]
+    alters = [["alter vitail = 0"], [f"alter vitail = {itail_gate:.9g}"]]
+    off, on = swept_spot_values(stage, "pair capacitance", "pair_c", body, alters, "(i(vn) - i(vp)) / 2")
+    return (on - off).imag / (2.0 * math.pi * F0_TARGET_HZ)
+
+
 def pair_block(stage, setting, itail_gate):
     """The core at the tail current of the setting: its DC differential transfer to PAIR_SPAN_V."""
     body = f"""xcore tp tn vt itail vdd 0 tank_core
@@ -286,7 +300,9 @@ def main():
     pair = modelfit.fit_pair(pair_v, pair_i)
     follower = modelfit.fit_follower(follower_in, follower_out)
 
-    # the core's differential capacitance less the varactors' share is the rest's, mostly the pair's
+    # The tank was measured with the pair off, so the pair's capacitance at the setting's tail goes
+    # back into c_fix. The core's differential capacitance less the varactors' share is the rest's.
+    c_pair = pair_capacitance(stage, result.tune, gate)
     core_v, core_c, core_g = core_block(stage, result.tune, gate)
     varactor_share = 0.25 * (varactor.value(result.tune + core_v / 2) + varactor.value(result.tune - core_v / 2))
     rest = modelfit.fit_polynomial(core_v, core_c - varactor_share, EVEN_POWERS)
@@ -297,7 +313,7 @@ def main():
     zin_at = at(freq, zin, F0_TARGET_HZ)
     c_varactor = 0.5 * varactor.coefficient(0)
     measured = resonator_model.ModelParameters(
-        gm=abs(gm_at), r_in=zin_at.real, l=tank.l, g_tank=tank.g, c_fix=tank.c - c_varactor,
+        gm=abs(gm_at), r_in=zin_at.real, l=tank.l, g_tank=tank.g, c_fix=tank.c + c_pair - c_varactor,
         v_tune=result.tune, u_ref=result.tune,
         **{f"c_v{power}": varactor.coefficient(power) for power in VARACTOR_POWERS},
         c_x2=rest.coefficient(2), c_x4=rest.coefficient(4),
@@ -327,6 +343,7 @@ def main():
         core_rest_c4_pf_per_v4=measured.c_x4 * 1e12,
         core_rest_fit_rms=rest.rms_rel,
         pair_itail_ma=itail * 1e3,
+        pair_c_ff=c_pair * 1e15,
         pair_ipair_ma=pair.i_pair_max * 1e3,
         pair_vpair_v=pair.v_pair,
         pair_shape=pair.shape_number,

@@ -13,7 +13,7 @@ QCTL = re.compile(r"^(xqctl \S+ \S+ )itail( \S+ \S+ qctl)[ \t]*$", re.M)
 INSTANCE = re.compile(r"^(xdut(?: \S+){8}) resonator[ \t]*$", re.M)
 
 # The Q control still works into a 0 V source of its own, so that its branches and the supply
-# current stay as in the stage, and its output can be read.
+# current stay close to the stage's, and its output can be read.
 TAIL_OFF = """* Q control's output on a source of its own, no current into the tail mirror
 vqctl_out qctl_out vss 0
 itail_off vdd itail 0
