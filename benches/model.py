@@ -387,7 +387,10 @@ def main():
     time, waves = stage.transient(result.tune, result.q, single_tone(), TONE_STOP_S, TONE_STEP_S,
                                   {"vout": "v(outp)-v(outn)", "vin": "v(inp)-v(inn)"})
     tone_db = tone_gain(time, waves["vout"], waves["vin"], TONE_STOP_S)
-    deck = transient_deck(trimmed, single_tone(), TONE_STOP_S, TONE_STEP_S, "model_tone")
+    # With the default tolerances the solver's errors add up on vtune, whose time constant is 0.2 us.
+    # It drifted 4 mV in the 45 ns run, which read 0.84 dB of compression against 0.16 dB with the
+    # two-tone tolerances.
+    deck = transient_deck(trimmed, single_tone(), TONE_STOP_S, TONE_STEP_S, "model_tone", options=twotone.TIGHT)
     waves = run_transients({"model_tone": deck}, stage.workdir, ["vout", "vin"], PARALLEL_RUNS)
     model_time, (model_vout, model_vin) = waves["model_tone"]
     model_tone_db = tone_gain(model_time, model_vout, model_vin, TONE_STOP_S)
