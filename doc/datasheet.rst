@@ -173,7 +173,10 @@ the 60 MHz setting and its neighbourhood, not for the whole tuning range.
 
 .. image:: model_response.png
 
-The model bench runs at every corner in CI. Its parameters in the sign-off run of .ci/run in a fresh clone of commit 71dad43 on 2026-12-21 were:
+The model bench runs at every corner in CI. The figures below come from the
+model and the RC-extracted core (varactor rows merged, RF model on), in one
+run of ``signoff sim signoff/resonator.toml model`` at each corner on commit
+fba192d:
 
 .. list-table::
    :header-rows: 1
@@ -188,30 +191,35 @@ The model bench runs at every corner in CI. Its parameters in the sign-off run o
      - 3.455 mS
      - 6.392 mS
      - LNA and input network, tank nodes held
-   * - Tank L, C (vq at zero), g_tank
-     - 1.016 nH, 1.922 pF, 3.09 mS
-     - 1.015 nH, 1.924 pF, 3.04 mS
-     - 1.015 nH, 1.924 pF, 3.03 mS
-     - stage with vq at zero, LNA and follower divided out
+   * - Tank L, C, g_tank with the tail off
+     - 1.016 nH, 1.918 pF, 5.02 mS
+     - 1.016 nH, 1.917 pF, 4.97 mS
+     - 1.016 nH, 1.919 pF, 5.11 mS
+     - stage at the setting with no current into the tail mirror, LNA and follower divided out
+   * - Pair's capacitance at the setting's tail, added to c_fix
+     - 11.9 fF
+     - 13.0 fF
+     - 12.1 fF
+     - core at the tail less the core with the tail off
    * - Varactor C per half at the setting, slope
      - 2.115 pF, 7.94 pF/V
-     - 1.939 pF, 13.63 pF/V
-     - 2.222 pF, 6.49 pF/V
+     - 2.001 pF, 10.46 pF/V
+     - 2.223 pF, 6.48 pF/V
      - core with the tail off, driven from vtune
    * - Rest of the core, c_x2
      - -1.91 pF/V^2
-     - -14.91 pF/V^2
+     - -3.93 pF/V^2
      - -1.24 pF/V^2
      - core at the tail, AC at DC offsets
-   * - Pair i_pair_max, v_pair (tanh)
-     - 0.678 mA, 0.153 V
-     - 0.669 mA, 0.148 V
-     - 0.788 mA, 0.171 V
+   * - Pair i_pair_max, v_pair, shape
+     - 0.679 mA, 0.153 V, square law
+     - 0.670 mA, 0.148 V, tanh
+     - 0.789 mA, 0.171 V, square law
      - core at the tail, DC transfer to 200 mV
    * - Tail current of the setting
-     - 1.447 mA
-     - 1.148 mA
-     - 1.727 mA
+     - 1.450 mA
+     - 1.150 mA
+     - 1.729 mA
      - the same
    * - Follower gain a_f at 3.6 GHz
      - 0.802
@@ -224,23 +232,29 @@ The model bench runs at every corner in CI. Its parameters in the sign-off run o
      - 19.1 pF
      - bypass and isolated well at 2 MHz
    * - Untrimmed model f0, bandwidth
-     - 3.6016 GHz, 110.2 MHz
-     - 3.6012 GHz, 122.1 MHz
-     - 3.6009 GHz, 129.5 MHz
+     - 3.5945 GHz, 48.9 MHz
+     - 3.5941 GHz, 37.1 MHz
+     - 3.5937 GHz, 41.8 MHz
+     -
    * - Trim: pair scale, V_tune less the transistors'
-     - 0.535, +0.4 mV
-     - 0.513, +0.2 mV
-     - 0.502, +0.3 mV
+     - 0.970, -1.5 mV
+     - 0.939, -1.2 mV
+     - 0.952, -2.1 mV
+     -
 
-The model's trim no longer leaves its parameters as measured. The tank's
-own loss comes from a stage sweep with vq at zero, where the present Q
-control still gives its floor of about 0.4 mA of tail, so g_tank holds part
-of the pair's negative conductance and the untrimmed model is narrower in
-loss than the stage. The trim then scales the pair's current by about 0.5 to
-reach 60 MHz. The peak gain still agrees, but the model's compression at the
--40 dBm tone reads 0.8 dB against the transistors' 0.15 dB, and its IIP3
-rests on that scaled pair (design failures, "Model's tank measured at the Q
-control's floor"). Its results against the transistors, in the same run:
+The tank is measured on the whole stage at its 60 MHz setting, with the Q
+control's output ended on a source of its own and no current into the tail
+mirror. The pair is then off while the LNA, the follower and the vtune
+network still load the tank. The earlier sweep at vq = 0 kept the Q
+control's floor of about 0.4 mA in the tail and read 3.10 mS at tt, so the
+trim had to scale the pair by 0.54 (design failures, "Model's tank measured
+at the Q control's floor"). The scale is now within 6 % of 1. What is left
+is the pair's conductance at 3.6 GHz, which is 3 to 6 % below the slope of
+its DC transfer, and the stage's admittance at the setting less that with
+the tail off gives the same ratios. The model's V_tune sits 1.2 to 2.1 mV
+below the transistors' because the model's loss and reactances do not change
+across the band, while the stage's do. Its results against the transistors,
+in the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -262,13 +276,20 @@ control's floor"). Its results against the transistors, in the same run:
      - -0.13 dB
      - -0.20 dB
    * - The same, model
-     - -0.84 dB
-     - -1.49 dB
-     - -1.05 dB
+     - -0.19 dB
+     - -0.26 dB
+     - -0.25 dB
    * - IIP3, model, worst of both spacings and levels
-     - -25.71 dBm
-     - 
+     - -26.12 dBm
      -
+     -
+
+With the pair at its measured strength the model's IIP3 at tt is 0.4 dB
+lower than the -25.73 dBm of the scaled pair, and 1.1 dB short of the
+stretch row's -25 dBm. The worst case is the 2 MHz spacing at -50 dBm. At
+slow_cold the model compresses twice as much as the transistors. There the
+pair's DC transfer fits a tanh whose conductance curves by 206 mS/V^2, while
+the core's AC conductance at DC offsets curves by 95 mS/V^2.
 
 The transistors' IIP3 has not been simulated with the redrawn core: ``make
 twotone`` was last run on the first core (2026-12-20, capacitance-only

@@ -343,14 +343,36 @@ from 3.88 to 4.12 GHz and vq of the setting from 0.26 to 0.53 V.
 Model's tank measured at the Q control's floor
 ----------------------------------------------
 
-The model bench takes the tank's own loss from a stage sweep with vq at
+The model bench took the tank's own loss from a stage sweep with vq at
 zero, which turned the tail off with the first Q control. The present one
-keeps a floor of about 0.4 mA there, so that sweep holds part of the pair's
-negative conductance: in the sign-off run at tt it gave 3.09 mS against
-4.32 mS with the first core, the untrimmed model came out at 110 MHz, and
-the model's trim scaled the pair's current by 0.54 to reach 60 MHz. Its
-peak gain still agrees with the transistors' within 0.14 dB at every corner
-(model_gain), but its pair and tank parameters no longer stand for the
-transistors one by one, and its IIP3 rests on a pair scaled down by half.
-Not fixed yet: the tank's loss has to be measured with the tail truly off,
-for example by a block deck of the stage without ``qctl``.
+keeps a floor of about 0.4 mA there, so that sweep held part of the pair's
+negative conductance. At tt it gave 3.10 mS, the untrimmed model came out at
+110 MHz, and the model's trim scaled the pair's current by 0.54 to reach
+60 MHz. Its peak gain still agreed with the transistors' within 0.12 dB, but
+its IIP3 (-25.73 dBm) rested on a pair scaled down by half. The bench now
+sweeps the stage at its setting with the Q control's output ended on a 0 V
+source of its own and no current into the tail mirror, so the pair is off
+and every other load stays on the tank. g_tank reads 5.02, 4.97 and
+5.11 mS at tt, slow_cold and fast_hot, and the pair scale 0.970, 0.939 and
+0.952. The rest of the scale is the pair's conductance at 3.6 GHz, which is 3
+to 6 % smaller than the slope of its DC transfer. The stage's own admittance
+at the setting less that with the tail off shows the same ratios. Because
+the pair is off in that sweep, its capacitance at the setting's tail (12 to
+13 fF) is added back to c_fix from a two-point deck of the core. The runs
+were ``signoff sim signoff/resonator.toml model`` at each corner with the
+RC-extracted core, before and after the change.
+
+Model's compression from the solver's tolerance
+-----------------------------------------------
+
+The model's gain at the -40 dBm tone read 0.84 dB under its small-signal
+gain at tt, against 0.15 dB for the transistors, and the gap stayed when the
+pair's scale went from 0.54 to 0.97. With the model's vtune node held (a
+c_tune of 1 F) it read 0.20 dB. In the 45 ns run vtune drifted by about
+-4 mV at a steady rate, which moves the model's f0 by up to 15 MHz. The
+drift shrank with the time step (-1.0 mV at 1 ps) and went away with the
+two-tone tolerances, because the node integrates every current error into
+25 pF behind 10 kohm. The tone deck now uses the two-tone tolerances, and
+the model reads 0.19, 0.26 and 0.25 dB at tt, slow_cold and fast_hot. The
+model's IIP3 was not affected, because its two-tone runs already used those
+tolerances, and there vtune stayed within 0.1 mV over 600 ns.
