@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from qbpf import acfigures, intermod, modelfit, resonator_model, spectrum, twotone
-from qbpf.spice import SimulationError, read_measures, read_wrdata, run_ngspice, run_transients
+from qbpf import acfigures, intermod, modelfit, resonator_model, spectrum, tailoff, twotone
+from qbpf.spice import SimulationError, cpu_seconds, read_measures, read_wrdata, run_ngspice, run_transients
 from qbpf.stage import (AC_SOURCE, CONTROL_OHM, CONVERGENCE, SOLVER, F0_TARGET_HZ, LOAD_FARAD, OPERATING_POINT, ROOT,
                         SOURCE_OHM, SWEEP_POINTS, SWEEP_START_HZ, SWEEP_STOP_HZ, Stage, control_range, report)
 from qbpf.trim import TrimError, trim
@@ -49,7 +49,8 @@ TONE_SETTLE_S = 35e-9
 TONE_STOP_S = 45e-9
 TONE_STEP_S = 4e-12
 
-PARALLEL_RUNS = 4
+# two at a time, since the machine is shared with other benches
+PARALLEL_RUNS = 2
 
 
 def block_deck(stage, title, body, control):
@@ -172,6 +173,20 @@ def core_block(stage, setting, itail_gate):
     return voltages, admittance.imag / (2.0 * math.pi * F0_TARGET_HZ), admittance.real
 
 
+def pair_capacitance(stage, setting, itail_gate):
+    """The core's differential capacitance at the setting's tail less that with the tail off, at zero offset."""
+    body = [
+        "vitail itail 0 0",
+        f"vtune_set vdd vt {setting:.9g}",
+        "xcore tp tn vt itail vdd 0 tank_core",
+        "vp tp vdd dc 0 ac 0.5",
+        "vn tn vdd dc 0 ac -0.5",
+    ]
+    alters = [["alter vitail = 0"], [f"alter vitail = {itail_gate:.9g}"]]
+    off, on = swept_spot_values(stage, "pair capacitance", "pair_c", body, alters, "(i(vn) - i(vp)) / 2")
+    return (on - off).imag / (2.0 * math.pi * F0_TARGET_HZ)
+
+
 def pair_block(stage, setting, itail_gate):
     """The core at the tail current of the setting: its DC differential transfer to PAIR_SPAN_V."""
     body = f"""xcore tp tn vt itail vdd 0 tank_core
@@ -266,8 +281,11 @@ def main():
     small_signal_db = acfigures.gain_at(freq, h, F0_TARGET_HZ)
     gate = itail_gate(stage, result.tune, result.q)
 
-    # the tank without the pair: the stage with the tail off, the LNA and follower divided out
-    freq_off, h_off, _, _ = stage.sweep(result.tune, 0.0, points=SWEEP_POINTS)
+    # The tank without the pair: the stage at its setting with no current into the tail mirror, the
+    # LNA and follower divided out. vq at zero is not enough, because the Q control's floor still
+    # gives 0.3 to 0.6 mA of tail there and cancels about 40 % of the loss.
+    freq_off, h_off, qctl_current = tailoff.sweep(stage, result.tune, result.q, SWEEP_POINTS, SWEEP_START_HZ,
+                                                  SWEEP_STOP_HZ)
     freq_lna, gm, zin = lna_block(stage)
     freq_fol, af, follower_in, follower_out = follower_block(stage)
     same_grid(freq, freq_off, freq_lna, freq_fol)
@@ -282,7 +300,9 @@ def main():
     pair = modelfit.fit_pair(pair_v, pair_i)
     follower = modelfit.fit_follower(follower_in, follower_out)
 
-    # the core's differential capacitance less the varactors' share is the rest's, mostly the pair's
+    # The tank was measured with the pair off, so the pair's capacitance at the setting's tail goes
+    # back into c_fix. The core's differential capacitance less the varactors' share is the rest's.
+    c_pair = pair_capacitance(stage, result.tune, gate)
     core_v, core_c, core_g = core_block(stage, result.tune, gate)
     varactor_share = 0.25 * (varactor.value(result.tune + core_v / 2) + varactor.value(result.tune - core_v / 2))
     rest = modelfit.fit_polynomial(core_v, core_c - varactor_share, EVEN_POWERS)
@@ -293,7 +313,7 @@ def main():
     zin_at = at(freq, zin, F0_TARGET_HZ)
     c_varactor = 0.5 * varactor.coefficient(0)
     measured = resonator_model.ModelParameters(
-        gm=abs(gm_at), r_in=zin_at.real, l=tank.l, g_tank=tank.g, c_fix=tank.c - c_varactor,
+        gm=abs(gm_at), r_in=zin_at.real, l=tank.l, g_tank=tank.g, c_fix=tank.c + c_pair - c_varactor,
         v_tune=result.tune, u_ref=result.tune,
         **{f"c_v{power}": varactor.coefficient(power) for power in VARACTOR_POWERS},
         c_x2=rest.coefficient(2), c_x4=rest.coefficient(4),
@@ -307,6 +327,7 @@ def main():
         tank_l_nh=tank.l * 1e9,
         tank_c_pf=tank.c * 1e12,
         tank_g_ms=tank.g * 1e3,
+        tank_qctl_ua=qctl_current * 1e6,
         tank_fit_rms=tank.rms_rel,
         cfix_pf=measured.c_fix * 1e12,
         tune_r_kohm=r_tune / 1e3,
@@ -322,6 +343,7 @@ def main():
         core_rest_c4_pf_per_v4=measured.c_x4 * 1e12,
         core_rest_fit_rms=rest.rms_rel,
         pair_itail_ma=itail * 1e3,
+        pair_c_ff=c_pair * 1e15,
         pair_ipair_ma=pair.i_pair_max * 1e3,
         pair_vpair_v=pair.v_pair,
         pair_shape=pair.shape_number,
@@ -365,7 +387,10 @@ def main():
     time, waves = stage.transient(result.tune, result.q, single_tone(), TONE_STOP_S, TONE_STEP_S,
                                   {"vout": "v(outp)-v(outn)", "vin": "v(inp)-v(inn)"})
     tone_db = tone_gain(time, waves["vout"], waves["vin"], TONE_STOP_S)
-    deck = transient_deck(trimmed, single_tone(), TONE_STOP_S, TONE_STEP_S, "model_tone")
+    # With the default tolerances the solver's errors add up on vtune, whose time constant is 0.2 us.
+    # It drifted 4 mV in the 45 ns run, which read 0.84 dB of compression against 0.16 dB with the
+    # two-tone tolerances.
+    deck = transient_deck(trimmed, single_tone(), TONE_STOP_S, TONE_STEP_S, "model_tone", options=twotone.TIGHT)
     waves = run_transients({"model_tone": deck}, stage.workdir, ["vout", "vin"], PARALLEL_RUNS)
     model_time, (model_vout, model_vin) = waves["model_tone"]
     model_tone_db = tone_gain(model_time, model_vout, model_vin, TONE_STOP_S)
@@ -427,7 +452,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (SimulationError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         sys.exit(1)
+    report(cpu_s=cpu_seconds())
+    sys.exit(status)
