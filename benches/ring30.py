@@ -16,8 +16,10 @@ LATE_S = (50e-9, 60e-9)
 STOP_S = STEP_AT_S + LATE_S[1] + 1e-9
 STEP_S = 4e-12
 
-# the late window holds tens of microvolts, so the tolerances are tightened for this run alone
-TIGHT = ".option reltol=1e-5 vntol=1e-9 abstol=1e-14"
+# The late window holds a few microvolts, so reltol and vntol are tightened for this run alone.
+# abstol stays at its default of 1 pA: at 1e-14 A the first step after the operating point failed
+# on a source node of the tail at every corner, and 1e-13 A gave the same decay ratio to 1e-6.
+TIGHT = ".option reltol=1e-5 vntol=1e-9"
 
 
 def main():

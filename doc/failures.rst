@@ -496,3 +496,16 @@ two-tone tolerances, because the node integrates every current error into
 the model reads 0.19, 0.26 and 0.25 dB at tt, slow_cold and fast_hot. The
 model's IIP3 was not affected, because its two-tone runs already used those
 tolerances, and there vtune stayed within 0.1 mV over 600 ns.
+
+Transient of ring30 stopped at its first step
+---------------------------------------------
+
+With the tail at L = 2 um and the trimmed MIM, the first whole ``.ci/run``
+lost ``ring30`` at all three corners: each transient stopped 40 fs after the
+operating point with "timestep too small" on a source node of the tail
+mirror (``xdut.xcore.vss__label4xt28``). The bench ran with reltol 1e-5,
+vntol 1e-9 and abstol 1e-14 A, because its late window holds microvolts.
+Trapezoidal and gear integration failed alike. With abstol at 1e-13 A or at
+the default 1e-12 A the same deck ran through and gave a decay ratio of
+0.0227051 both ways at fast_hot, so abstol went back to its default. The
+function and power benches, on the default tolerances, had not failed.
