@@ -64,21 +64,24 @@ Results
 -------
 
 The table below comes from ``signoff run signoff/resonator.toml`` as
-``.ci/run`` ran it in a fresh clone of commit 71dad43 on 2026-12-21. Every
+``.ci/run`` ran it in a fresh clone of commit 4b0a38a on 2026-12-21. Every
 figure is on the transistors of all five leaves, with ``tank_core`` extracted
-from its layout with resistance, the kit's RF model on each of its varactor
-fingers, and the other four leaves as schematics with estimated wire loads.
-signoff's own table calls the figures "on the schematic" because four of the
-five leaves are schematics. Rows with one value hold at tt alone, as the
-specification states them, and the mismatch rows hold in 8 fixed-seed
-samples at tt. Every binding row is met. Both stretch rows are missed, and
-``signoff/pending`` lists them. The last row is one of our own.
+from its layout with resistance, the kit's RF model on its 492 varactor
+fingers (merged into one instance per row of 41, within 1 % of every finger
+by the core's merged_loss row) with their outer gate fringe put back, and the
+other four leaves as schematics with estimated wire loads. signoff's own
+table calls the figures "on the schematic" because four of the five leaves
+are schematics. Rows with one value hold at tt alone, as the specification
+states them, and the mismatch rows hold in 8 fixed-seed samples at tt. Every
+binding row is met. The noise figure, a stretch row, is missed and
+``signoff/pending`` lists it. The IIP3 stretch row is met on the model. The
+last row is one of our own.
 
 .. include:: results_resonator.rst
 
-In the same run, ac60 at tt printed a supply current of 10.03 mA at the
+In the same run, ac60 at tt printed a supply current of 9.98 mA at the
 60 MHz setting. The drawn core's own run (``signoff run signoff/core.toml``)
-passed DRC, LVS and both of its rows, and the core covers 5924 um^2:
+passed DRC, LVS and its three rows, and the core covers 6244 um^2:
 
 .. include:: results_core.rst
 
@@ -89,10 +92,10 @@ Calibration
 
 The SoC sets f0 with V_tune and then the bandwidth with vq. The controls
 interact a little (f0 moves a few MHz as vq moves), so the trim steps both
-together. The settings below come from ``ac60`` in the sign-off run at
-941153b (RC-extracted core with the RF model), and the bandwidth slope from
-the last sweeps of that run's trims, a secant over 3 to 33 mV of vq at the
-setting.
+together. The settings below come from ``ac60`` in the same CI run, and the
+bandwidth slope and the onset of oscillation from ``make calibration`` at
+commit 0b7fa75 (``doc/calibration.rst``), both on the RC-extracted core with
+the RF model.
 
 .. list-table::
    :header-rows: 1
@@ -102,31 +105,33 @@ setting.
      - slow_cold
      - fast_hot
    * - V_tune at the 60 MHz setting
-     - 0.388 V
-     - 0.457 V
-     - 0.317 V
+     - 0.342 V
+     - 0.423 V
+     - 0.262 V
    * - vq at the 60 MHz setting
-     - 0.527 V
-     - 0.626 V
-     - 0.404 V
+     - 0.554 V
+     - 0.605 V
+     - 0.464 V
+   * - Tuning slope at the setting
+     - -3.82 GHz/V
+     - -4.72 GHz/V
+     - -3.37 GHz/V
    * - Bandwidth slope against vq at the setting
+     - -0.45 MHz/mV
+     - -0.50 MHz/mV
      - -0.46 MHz/mV
-     - -0.48 MHz/mV
-     - -0.48 MHz/mV
-
-The tuning slope and the vq at which the stage starts to oscillate have not
-been measured again with the redrawn core: ``make calibration`` was last run
-on the first core (2026-12-20), and ``doc/calibration.rst`` with its two
-plots still shows that core, whose setting sat 41 to 46 mV of vq below the
-onset.
+   * - vq at the onset of oscillation, less the setting's
+     - 134 mV
+     - 120 mV
+     - 131 mV
 
 With both controls held at the 60 MHz setting found at tt, 1.2 V and 27 C,
-f0 drifts by -1.69 MHz/K over -40 to 85 C and by +2.7 MHz/V over 1.08 to
-1.32 V, straight-line fits over five points each (``make temperature`` and
-the sign-off run's ``supply`` bench). Over the temperature range the drift
-is 211 MHz, so the SoC must recalibrate V_tune with temperature. With vq held
-and V_tune set again, the bandwidth stays within 59.6 to 67.0 MHz at tt, ss
-and ff (``doc/temperature.rst``).
+f0 drifts by -2.11 MHz/K over -40 to 85 C and by +5.3 MHz/V over 1.08 to
+1.32 V, straight-line fits over five points each (``make temperature`` at
+commit 0b7fa75 and the CI run's ``supply`` bench). Over the temperature range
+the drift is 261 MHz, so the SoC must recalibrate V_tune with temperature.
+With vq held and V_tune set again, the bandwidth stays within 57.1 to
+69.0 MHz at tt, ss and ff (``doc/temperature.rst``).
 
 .. image:: drift.png
 
@@ -141,8 +146,9 @@ The two-port parameters of the 60 MHz setting at tt, from 2.9 to 4.4 GHz, are
 written by ``make touchstone`` to ``build/stage_60mhz_tt.s2p`` (scikit-rf,
 100 ohm differential on both ports, differential mode only). The mixer load
 is left out, so the file can be cascaded with the mixer's own input. Its gain
-into 200 fF per side at 3.6 GHz agrees with ac60's to 1e-5 dB in the run of
-2026-12-20, and the bench fails when the two differ by more than 0.3 dB.
+into 200 fF per side at 3.6 GHz agrees with ac60's to 0.001 dB in the run of
+``make touchstone`` at commit 0b7fa75 (RC-extracted core, RF model), and the
+bench fails when the two differ by more than 0.3 dB.
 
 Model
 -----
@@ -174,9 +180,8 @@ the 60 MHz setting and its neighbourhood, not for the whole tuning range.
 .. image:: model_response.png
 
 The model bench runs at every corner in CI. The figures below come from the
-model and the RC-extracted core (varactor rows merged, RF model on), in one
-run of ``signoff sim signoff/resonator.toml model`` at each corner on commit
-fba192d:
+model and the RC-extracted core (varactor rows merged, RF model on, fringe
+put back), in the ``model`` bench of the CI run at 4b0a38a:
 
 .. list-table::
    :header-rows: 1
@@ -192,34 +197,34 @@ fba192d:
      - 6.392 mS
      - LNA and input network, tank nodes held
    * - Tank L, C, g_tank with the tail off
-     - 1.016 nH, 1.918 pF, 5.02 mS
-     - 1.016 nH, 1.917 pF, 4.97 mS
-     - 1.016 nH, 1.919 pF, 5.11 mS
+     - 1.016 nH, 1.919 pF, 4.90 mS
+     - 1.016 nH, 1.918 pF, 4.81 mS
+     - 1.016 nH, 1.920 pF, 5.00 mS
      - stage at the setting with no current into the tail mirror, LNA and follower divided out
    * - Pair's capacitance at the setting's tail, added to c_fix
-     - 11.9 fF
-     - 13.0 fF
-     - 12.1 fF
+     - 11.5 fF
+     - 12.5 fF
+     - 11.7 fF
      - core at the tail less the core with the tail off
    * - Varactor C per half at the setting, slope
-     - 2.115 pF, 7.94 pF/V
-     - 2.001 pF, 10.46 pF/V
-     - 2.223 pF, 6.48 pF/V
+     - 2.218 pF, 8.00 pF/V
+     - 2.121 pF, 9.56 pF/V
+     - 2.312 pF, 7.14 pF/V
      - core with the tail off, driven from vtune
    * - Rest of the core, c_x2
-     - -1.91 pF/V^2
-     - -3.93 pF/V^2
-     - -1.24 pF/V^2
+     - -1.38 pF/V^2
+     - -1.27 pF/V^2
+     - -1.15 pF/V^2
      - core at the tail, AC at DC offsets
    * - Pair i_pair_max, v_pair, shape
-     - 0.679 mA, 0.153 V, square law
-     - 0.670 mA, 0.148 V, tanh
-     - 0.789 mA, 0.171 V, square law
+     - 0.630 mA, 0.149 V, square law
+     - 0.517 mA, 0.128 V, square law
+     - 0.733 mA, 0.167 V, square law
      - core at the tail, DC transfer to 200 mV
    * - Tail current of the setting
-     - 1.450 mA
-     - 1.150 mA
-     - 1.729 mA
+     - 1.356 mA
+     - 1.066 mA
+     - 1.620 mA
      - the same
    * - Follower gain a_f at 3.6 GHz
      - 0.802
@@ -229,17 +234,17 @@ fba192d:
    * - Capacitance on vtune, c_tune
      - 20.9 pF
      - 22.6 pF
-     - 19.1 pF
+     - 19.2 pF
      - bypass and isolated well at 2 MHz
    * - Untrimmed model f0, bandwidth
-     - 3.5945 GHz, 48.9 MHz
-     - 3.5941 GHz, 37.1 MHz
-     - 3.5937 GHz, 41.8 MHz
+     - 3.5942 GHz, 55.7 MHz
+     - 3.5944 GHz, 64.4 MHz
+     - 3.5935 GHz, 50.0 MHz
      -
    * - Trim: pair scale, V_tune less the transistors'
-     - 0.970, -1.5 mV
-     - 0.939, -1.2 mV
-     - 0.952, -2.1 mV
+     - 0.988, -1.5 mV
+     - 1.014, -1.3 mV
+     - 0.973, -2.0 mV
      -
 
 The tank is measured on the whole stage at its 60 MHz setting, with the Q
@@ -248,13 +253,12 @@ mirror. The pair is then off while the LNA, the follower and the vtune
 network still load the tank. The earlier sweep at vq = 0 kept the Q
 control's floor of about 0.4 mA in the tail and read 3.10 mS at tt, so the
 trim had to scale the pair by 0.54 (design failures, "Model's tank measured
-at the Q control's floor"). The scale is now within 6 % of 1. What is left
-is the pair's conductance at 3.6 GHz, which is 3 to 6 % below the slope of
-its DC transfer, and the stage's admittance at the setting less that with
-the tail off gives the same ratios. The model's V_tune sits 1.2 to 2.1 mV
-below the transistors' because the model's loss and reactances do not change
-across the band, while the stage's do. Its results against the transistors,
-in the same runs:
+at the Q control's floor"). The scale is now within 3 % of 1 at every corner.
+What is left is the difference between the pair's conductance at 3.6 GHz and
+the slope of its DC transfer. The model's V_tune sits 1.3 to 2.0 mV below the
+transistors' because the model's loss and reactances do not change across
+the band, while the stage's do. Its results against the transistors, in the
+same runs:
 
 .. list-table::
    :header-rows: 1
@@ -268,35 +272,29 @@ in the same runs:
      - 11.43 dB
      - 17.12 dB
    * - Peak gain, transistors
-     - 14.63 dB
-     - 11.34 dB
-     - 16.98 dB
+     - 14.62 dB
+     - 11.33 dB
+     - 17.02 dB
    * - Gain at the -40 dBm tone less small-signal gain, transistors
-     - -0.15 dB
-     - -0.13 dB
      - -0.20 dB
+     - -0.18 dB
+     - -0.24 dB
    * - The same, model
-     - -0.19 dB
-     - -0.26 dB
-     - -0.25 dB
+     - -0.21 dB
+     - -0.16 dB
+     - -0.27 dB
    * - IIP3, model, worst of both spacings and levels
-     - -26.12 dBm
+     - -23.85 dBm
      -
      -
 
-With the pair at its measured strength the model's IIP3 at tt is 0.4 dB
-lower than the -25.73 dBm of the scaled pair, and 1.1 dB short of the
-stretch row's -25 dBm. The worst case is the 2 MHz spacing at -50 dBm. At
-slow_cold the model compresses twice as much as the transistors. There the
-pair's DC transfer fits a tanh whose conductance curves by 206 mS/V^2, while
-the core's AC conductance at DC offsets curves by 95 mS/V^2.
-
-The transistors' IIP3 has not been simulated with the redrawn core: ``make
-twotone`` was last run on the first core (2026-12-20, capacitance-only
-extraction, no RF model), where it read -24.95 to -25.49 dBm and the model
-of that core read at most 0.21 dB above it (``doc/linearity.rst``). Away
-from the band the model's response reads high, because its gm and follower
-gain are those at 3.6 GHz.
+With the pair at its measured strength and the setting where the fringe puts
+it, the model's IIP3 at tt is -23.85 dBm, 1.2 dB above the stretch row's
+-25 dBm. The worst case is the 2 MHz spacing at -50 dBm. ``make twotone`` on
+the transistors at commit 0b7fa75 read -23.06 to -22.31 dBm over both
+spacings and levels, so the model reads 0.3 to 0.8 dB pessimistic
+(``doc/linearity.rst``). Away from the band the model's response reads high,
+because its gm and follower gain are those at 3.6 GHz.
 
 The planted cascode fault, which leaves the LNA's tank cascodes one finger
 of their four, moved the model's gm from 4.938 to 1.340 mS at tt and the
@@ -315,8 +313,8 @@ from 1.8 V.
   cascode gates sit at VDD and the bias loop holds one diode per branch,
   because a PMOS diode over an NMOS diode needs about 1.4 V at slow_cold. The
   pair is 96 um wide, so that its Vgs stays low at the Q control's ceiling,
-  and the tail keeps 0.25 V above its Vdsat there at slow_cold (``make
-  qctl``, schematic).
+  and the tail, at L = 2 um so that it does not follow the supply, keeps
+  0.16 V above its Vdsat there at slow_cold (``make qctl``, schematic).
 - Varactor type. The thesis used p+-to-n-well junction varactors with a
   C_max/C_min of 1.11 (section 3.1.4.4). With at most 1.2 V of reverse bias
   a junction gives even less, so the varactors here are inversion-mode NMOS
@@ -324,10 +322,12 @@ from 1.8 V.
   sits at the tank's common mode, which is VDD, so the control is referred
   to VDD and a setting held against VDD holds f0 as the supply moves. Such a
   varactor at its threshold loses through its channel, so the gates are
-  0.2 um long (246 fingers of 5 um a half), which gives a Q of about 37 at the
-  setting with the kit's RF model (``make varactor-rf``).
+  0.2 um long (246 fingers of 5 um a half), which gave a Q of about 37 at the
+  setting with the kit's RF model (``make varactor-rf``, before the fringe
+  and the trimmed MIM moved the setting; not run again since).
 - Tuning range. The thesis tuned f0 over about 150 MHz. Here 60 MHz is
-  settable from 3.16 to 4.12 GHz at tt with the RC-extracted core and the RF
-  model (sign-off run). The price is a steep C-V near the setting, so the
+  settable from 3.04 to 3.87 GHz at tt with the RC-extracted core, the RF
+  model and the varactors' outer fringe (CI run at 4b0a38a), and from 3.04
+  to 3.82 GHz at worst over the CI corners. The price is a steep C-V near the setting, so the
   control needs fine resolution, and a curved one, which sets much of the
   stage's IIP3.

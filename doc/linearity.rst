@@ -14,10 +14,10 @@ tight tolerances (reltol 1e-5), because ngspice's defaults leave a numerical
 floor above IM3 at these levels.
 
 The run below is ``signoff sim benches/offline.toml twotone --corner tt``,
-the command of ``make twotone``, made on 2026-12-20 on the extracted core
-with the present circuit (setting V_tune = 0.298 V, vq = 0.796 V, 14.63 dB of
-small-signal gain). It took about 40 minutes of wall time, four runs in
-parallel.
+the command of ``make twotone``, made on 2026-12-21 at commit 0b7fa75 on the
+RC-extracted core with the kit's RF model on its merged varactor rows and
+their outer fringe (setting V_tune = 0.342 V, vq = 0.554 V, 14.61 dB of
+small-signal gain). It took 35 minutes of wall time, four runs in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -30,32 +30,34 @@ parallel.
      - Tone gain
    * - 10 MHz
      - -50 dBm
-     - -42.53 dBV
-     - -92.46 and -92.37 dBV
-     - -25.08 dBm
-     - 14.48 dB
+     - -42.55 dBV
+     - -97.49 and -97.61 dBV
+     - -22.53 dBm
+     - 14.45 dB
    * - 10 MHz
      - -45 dBm
-     - -37.59 dBV
-     - -77.92 and -77.69 dBV
-     - -24.95 dBm
-     - 14.41 dB
+     - -37.65 dBV
+     - -83.04 and -83.03 dBV
+     - -22.31 dBm
+     - 14.35 dB
    * - 2 MHz
      - -50 dBm
-     - -42.42 dBV
-     - -91.68 and -91.43 dBV
-     - -25.49 dBm
-     - 14.59 dB
+     - -42.44 dBV
+     - -96.65 and -96.33 dBV
+     - -23.06 dBm
+     - 14.56 dB
    * - 2 MHz
      - -45 dBm
-     - -37.49 dBV
-     - -77.13 and -76.85 dBV
-     - -25.32 dBm
-     - 14.51 dB
+     - -37.55 dBV
+     - -82.39 and -81.65 dBV
+     - -22.95 dBm
+     - 14.46 dB
 
-The IM3 slopes between the two levels are 2.94 dB/dB at 10 MHz and
-2.92 dB/dB at 2 MHz. The worst figure, -25.5 dBm, is 0.5 dB short of the
-stretch figure, which the model judges.
+The IM3 slopes between the two levels are 2.89 dB/dB at 10 MHz and
+2.94 dB/dB at 2 MHz. The worst figure, -23.1 dBm, is 1.9 dB above the
+stretch figure, which the model judges. The first core read -25.5 dBm worst
+at a setting of 0.298 V. With the fringe in the writer the setting sits at
+0.342 V, where the curvature of the varactors' C-V is smaller.
 
 Exploration runs on the schematic at -45 dBm showed which mechanism
 dominates. Replacing the varactors with linear capacitors gave -24.2 dBm
@@ -70,10 +72,11 @@ The model against the transistors
 
 ``make twotone`` then runs the ``model`` bench at tt, which trims the
 Verilog-A model to the same setting and drives it with the same tones, and
-prints both sets of figures side by side. The model's parameters come from
-block benches of the same corner (``doc/datasheet.rst``, section Model). The
-run of 2026-12-20 (extracted core for the transistors and for the model's
-block benches) gave:
+``tools/iip3_compare.py`` prints both sets of figures side by side. The model's
+parameters come from block benches of the same corner (``doc/datasheet.rst``,
+section Model), with the tank measured at zero tail current. The model's
+figures below are from the ``model`` bench at tt in the whole ``.ci/run`` at
+commit 6bc6ad4, the same circuit as the transistors' run:
 
 .. list-table::
    :header-rows: 1
@@ -85,28 +88,32 @@ block benches) gave:
      - Model less transistors
    * - 2 MHz
      - -50 dBm
-     - -25.49 dBm
-     - -25.38 dBm
-     - +0.12 dB
+     - -23.06 dBm
+     - -23.85 dBm
+     - -0.79 dB
    * - 2 MHz
      - -45 dBm
-     - -25.32 dBm
-     - -25.11 dBm
-     - +0.21 dB
+     - -22.95 dBm
+     - -23.22 dBm
+     - -0.27 dB
    * - 10 MHz
      - -50 dBm
-     - -25.08 dBm
-     - -25.10 dBm
-     - -0.02 dB
+     - -22.53 dBm
+     - -23.08 dBm
+     - -0.55 dB
    * - 10 MHz
      - -45 dBm
-     - -24.95 dBm
-     - -24.75 dBm
-     - +0.21 dB
+     - -22.31 dBm
+     - -22.71 dBm
+     - -0.39 dB
 
-The model's IM3 slopes are 2.87 dB/dB at 2 MHz and 2.84 dB/dB at 10 MHz.
-Its worst figure, -25.4 dBm, is what the stretch row judges, and it misses
--25 dBm by 0.4 dB. The first model read 2.2 to 2.6 dB optimistic, because its
-C-V fit missed the curvature of the core's capacitance at the setting. The
-design failures, under "Model IIP3 optimistic", give the steps that found it.
+The model's IM3 slopes are 2.73 dB/dB at 2 MHz and 2.83 dB/dB at 10 MHz. Its
+worst figure, -23.85 dBm, is what the stretch row judges, and it meets
+-25 dBm. It reads 0.3 to 0.8 dB pessimistic against the transistors, within
+the 1 dB that the model's gain is held to. An earlier model, trimmed from a
+tank measured with the Q control's floor current on, scaled its pair by
+about 0.5 and read -25.7 dBm on the first core. The first model of all read
+2.2 to 2.6 dB optimistic, because its C-V fit missed the curvature of the
+core's capacitance at the setting. The design failures, under "Model IIP3
+optimistic", give the steps that found it.
 

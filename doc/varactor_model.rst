@@ -108,12 +108,14 @@ it in, because it moves f0 by about 0.2 %.
 Results
 -------
 
-The figures of the core come from ``signoff run signoff/core.toml -j 2`` at
-commit e99e2d0, on ``tank_core`` extracted with resistance from its layout. The
-default model's f0 is printed by the same ``resonance`` runs as information.
-The stage's tuning ends come from ``signoff sim signoff/resonator.toml tune
---corner tt,slow_cold,fast_hot --samples 0 -j 2`` at the same commit, with the
-same extracted core and the other leaves as schematics.
+The figures of the core come from the whole ``.ci/run`` in a fresh clone of
+commit 4b0a38a (``signoff run signoff/core.toml``), on ``tank_core`` extracted
+with resistance from its layout, with the tail mirror at L = 2 um and the fixed
+MIM trimmed to two 26 x 13.5 um units per half (see "Top of the tuning range
+lost at ff with wcs MIM" in the design failures). The default model's f0 is
+printed by the same ``resonance`` runs as information. The stage's tuning ends
+come from ``tune`` in the same run, with the same extracted core and the other
+leaves as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -123,44 +125,47 @@ same extracted core and the other leaves as schematics.
      - slow_cold
      - fast_hot
    * - core_f0_top, RF model with the fringe (at least 3.75 GHz)
-     - 3.859 GHz
-     - 3.806 GHz
-     - 3.906 GHz
+     - 3.918 GHz
+     - 3.868 GHz
+     - 3.961 GHz
    * - core_f0_top, default model (information)
-     - 3.926 GHz
-     - 3.870 GHz
-     - 3.978 GHz
+     - 3.988 GHz
+     - 3.934 GHz
+     - 4.037 GHz
    * - Tail current of the ``resonance`` runs
-     - 1.466 mA
-     - 1.283 mA
-     - 1.612 mA
+     - 1.339 mA
+     - 1.274 mA
+     - 1.383 mA
    * - tank_loss (at most 3 mS)
-     - 1.318 mS
-     - 1.279 mS
-     - 1.396 mS
+     - 1.392 mS
+     - 1.383 mS
+     - 1.466 mS
    * - V_tune of the tank_loss setting
-     - 0.342 V
-     - 0.422 V
-     - 0.263 V
+     - 0.354 V
+     - 0.432 V
+     - 0.275 V
    * - Stage f0_high, Q set for 60 MHz (at least 3.75 GHz)
-     - 3.814 GHz
-     - 3.762 GHz
-     - 3.858 GHz
+     - 3.870 GHz
+     - 3.822 GHz
+     - 3.910 GHz
    * - Stage f0_low, Q set for 60 MHz (at most 3.45 GHz)
-     - 3.016 GHz
-     - 3.012 GHz
-     - 3.015 GHz
+     - 3.044 GHz
+     - 3.043 GHz
+     - 3.040 GHz
 
-With the fringe in place the core resonates 67 MHz lower at tt than on the
+With the fringe in place the core resonates 70 MHz lower at tt than on the
 default model, because the RF card's wider charge width adds more than its
-missing fringe took away. The RF model without the fringe gave 4.176 GHz at
-tt (the RF deck of ``signoff sim signoff/core.toml resonance --corner tt`` at
-the same commit, rerun by hand with the fringe capacitors removed). Every core_f0_top is met, the lowest by
-56 MHz at slow_cold. The stage's top end is tighter, 12 MHz over its limit at
-slow_cold, because the LNA and the follower add their own capacitance.
+missing fringe took away. Before the fringe, with the untrimmed MIM, the RF
+model gave 4.176 GHz at tt (the RF deck of ``signoff sim signoff/core.toml
+resonance --corner tt`` at commit e99e2d0, rerun by hand with the fringe
+capacitors removed), and the stage's f0_high read 4.05 to 4.17 GHz over the
+corners. With the fringe and the first MIM the stage's top end at slow_cold
+was 3.762 GHz and at the crossing of ff with wcs passives 3.731 GHz, which
+the trimmed MIM brought back to 3.822 and 3.789 GHz (``make crossings``).
 
-The core's setting for 3.6 GHz moved from 0.401 to 0.342 V at tt, so the
-extra fixed capacitance lowers the core's loss from 1.59 to 1.32 mS per half.
+The fringe moved the core's setting for 3.6 GHz from 0.401 to 0.342 V at tt
+(0.354 V with the trimmed MIM), and the core's loss there is 1.39 mS per half
+against 1.59 mS before.
 
 Merged rows
 -----------
@@ -179,21 +184,23 @@ merged_loss row of ``core.toml`` holds the difference to 1 % at tt in CI.
      - slow_cold
      - fast_hot
    * - tank_loss, merged rows
-     - 1.310 mS
-     - 1.266 mS
-     - 1.396 mS
+     - 1.392 mS
+     - 1.383 mS
+     - 1.466 mS
    * - tank_loss, every finger
-     - 1.302 mS
-     - 1.262 mS
-     - 1.387 mS
+     - 1.397 mS
+     - 1.389 mS
+     - 1.468 mS
    * - Difference (at most 1 %)
-     - 0.62 %
-     - 0.37 %
-     - 0.70 %
+     - 0.31 %
+     - 0.47 %
+     - 0.18 %
 
-These come from the command of ``make merge-check`` (``TANK_LOSS_FULL=1
-signoff sim signoff/core.toml tank_loss``) at commit ae91419, with the tail at
-L = 2 um and the fringe in the writer. A merged row sends the well current of
+These come from ``make merge-check`` at commit 0b7fa75 (the circuit of the
+CI run above), with the tail at L = 2 um, the trimmed MIM and the fringe in the
+writer. Before the MIM was trimmed the same check read 0.62, 0.37 and 0.70 %,
+and before the merged row took its terminals from the row's common channel
+node, 1.11 % at tt. A merged row sends the well current of
 its 41 fingers through one piece of the extracted p-well, which is a chain of
 about 38 ohm from finger to finger, so the difference grows as the setting
 falls toward the bottom of V_tune, where more of the gate's current goes to the
