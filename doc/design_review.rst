@@ -303,9 +303,10 @@ after it.
        operating-point retries start with source stepping.
      - ``merged_loss``, a row of our own in ``core.toml``: ``tank_loss``
        with merged rows against every finger at tt, at most 1 %, and
-       ``make merge-check`` at every corner (0.62, 0.37 and 0.70 % at tt,
-       slow_cold and fast_hot). CPU minutes of the whole ``.ci/run`` and of
-       each bench in the README.
+       ``make merge-check`` at every corner (0.31, 0.47 and 0.18 % at tt,
+       slow_cold and fast_hot). The whole ``.ci/run`` at 4b0a38a took 27.6
+       CPU minutes and 8 minutes of wall time; its CPU minutes and each
+       bench's share are in the README.
    * - 30
      - The two kit models give two varactor banks: the RF model with
        ``pre_layout=0`` drops the gate's outer fringe, so the locked
@@ -314,24 +315,30 @@ after it.
      - ``resonance`` runs through the same writer as the stage. Magic's
        rules for the kit hold no poly to diffusion coupling, so the writer
        puts the default card's fringe back, 1.986 fF per finger.
-     - ``doc/varactor_model.rst``: core_f0_top 3.859, 3.806 and 3.906 GHz
-       on the RF model with the fringe against 3.926, 3.870 and 3.978 GHz
-       on the default model; the tuning ends from ``tune``.
+     - ``doc/varactor_model.rst``: core_f0_top 3.918, 3.868 and 3.961 GHz
+       on the RF model with the fringe against 3.988, 3.934 and 4.037 GHz
+       on the default model, and the tuning ends from ``tune``, in the CI
+       run at 4b0a38a. The fringe cost the top of the range at ff with wcs
+       MIM, which the trimmed MIM restored (``make crossings``).
    * - 31
      - The tail follows the supply: the supply row read 49.8 to 69.7 MHz.
      - major
      - Tail mirror at L = 2 um with its width kept (L = 1 um at twice the
        width took the spread only from 11.2 to 9.4 %).
-     - ``supply`` at tt (56.6 to 62.7 MHz in ``signoff sim`` on the redrawn
-       core before the fringe); ``make qctl`` (tail 1.366 to 1.442 mA from
-       1.08 to 1.32 V with vq held); ``make crossings`` at 1.08 and 1.32 V.
+     - ``supply`` at tt: 56.3 to 62.7 MHz and f0 within 0.8 MHz in the CI
+       run at 4b0a38a; ``make qctl`` (tail 1.366 to 1.442 mA from 1.08 to
+       1.32 V with vq held); ``make crossings`` at 1.08 and 1.32 V, where
+       every locked row is met and q_margin is not (``signoff/pending``).
    * - 32
      - The model's tank was measured with the Q control's floor current
        on, so its pair was scaled by about 0.5 in the trim.
      - major
      - The model bench measures the tank with no current into the tail
        mirror.
-     - ``model`` at every corner prints ``model_pair_scale``.
+     - ``model`` at every corner prints ``model_pair_scale``: 0.988, 1.014
+       and 0.973 at tt, slow_cold and fast_hot in the CI run at 4b0a38a,
+       with ``model_gain`` at most 0.13 dB and the model's IIP3 -23.85 dBm,
+       0.3 to 0.8 dB below the transistors' in ``make twotone``.
    * - 33
      - The stretch rows can't both be met by moving the LNA's share alone.
      - major
@@ -352,7 +359,8 @@ after it.
        last point's ``.nodeset`` loads in 1.1 s and converges in 6
        iterations.
      - CPU minutes of the whole ``.ci/run`` and of each bench in the
-       README; ``sweeps`` printed by every trimmed bench.
+       README (27.6 CPU minutes at 4b0a38a, trims of 3 to 9 sweeps);
+       ``sweeps`` and ``cpu_s`` printed by every trimmed bench.
    * - 35
      - No fixed MIM covers both crossings with coupling MIMs at three times
        the setting's capacitance.
