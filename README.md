@@ -60,8 +60,8 @@ These runs are too long for CI, or need corners that CI does not cover. Each is 
 | `make temperature` | the 60 MHz setting found at 27 C and 1.2 V at tt, ss and ff, then -40 to 85 C with both controls held, and with vq held and V_tune set again for 3.6 GHz; `tank_loss` at -40, 27 and 85 C at tt | 57.1 to 69.0 MHz with vq held, stable at every temperature; f0 moves -2.1 MHz/K with both controls held; the core's loss 1.457, 1.393 and 1.398 mS per half (`doc/temperature.rst`) |
 | `make calibration` | tuning curve with vq held, and bandwidth against vq with f0 held at 3.6 GHz up to the onset of oscillation, at tt, slow_cold and fast_hot | tuning slopes -3.82, -4.72 and -3.37 GHz/V; bandwidth slopes -0.45, -0.50 and -0.46 MHz/mV; onset 120 to 134 mV of vq above the setting (`doc/calibration.rst`) |
 | `make twotone` | two tones 10 MHz and 2 MHz apart at -50 and -45 dBm per tone, at tt, on the transistors and then on the model | transistors -23.06 to -22.31 dBm, model 0.3 to 0.8 dB lower (`doc/linearity.rst`; the model figures from the CI run) |
-| `make touchstone` | the two-port parameters of the 60 MHz setting at tt, 2.9 to 4.4 GHz | `build/stage_60mhz_tt.s2p`, whose gain into the mixer load agrees with ac60's to 0.001 dB |
-| `make qctl` | the Q control with the bias and the core's schematic: tail against vq, the least margin over Vdsat of every device at slow_cold, and the tail with vq held over temperature and supply | tail 1.366 to 1.442 mA from 1.08 to 1.32 V with vq held, the tail 0.16 V above its Vdsat at the slow_cold ceiling (schematic) |
+| `make touchstone` | the two-port parameters of the 60 MHz setting at tt, 2.9 to 4.4 GHz | `build/stage_60mhz_tt.s2p`, whose gain into the mixer load agrees with ac60's to 0.001 dB (run at 0b7fa75 with the bench of 98fda64, which takes ac60's even sweep) |
+| `make qctl` | the Q control with the bias and the core's schematic: tail against vq, the least margin over Vdsat of every device at slow_cold, and the tail with vq held over temperature and supply | tail 1.366 to 1.442 mA from 1.08 to 1.32 V with vq held, the tail 0.16 V above its Vdsat at the slow_cold ceiling (schematic, run at d5aa8c2, whose DC circuit is that of 0b7fa75) |
 | `make varactor-rf` | the extracted varactor fingers alone at the core's setting, with and without the kit's `rfmode=1`, at tt and slow_cold | not run again since the fringe and the trimmed MIM moved the setting; the last figures (Q of 37.6 and 32.4, before either) are in the datasheet |
 | `make plots` | ac60 at three corners, ring30, supply and model at tt, temperature at tt | the PNGs in `doc/` were drawn by the target's plot commands from the CI run at 4b0a38a and `make temperature`; the target itself was not run |
 
