@@ -305,8 +305,9 @@ after it.
        with merged rows against every finger at tt, at most 1 %, and
        ``make merge-check`` at every corner (0.31, 0.47 and 0.18 % at tt,
        slow_cold and fast_hot). The whole ``.ci/run`` at 4b0a38a took 27.6
-       CPU minutes and 8 minutes of wall time, and 32.2 CPU minutes at
-       4339eb5; its CPU minutes and each bench's share are in the README.
+       CPU minutes and 8 minutes of wall time, and 32.2 and 35.3 CPU
+       minutes at 4339eb5 and 8456a5a; its CPU minutes and each bench's
+       share are in the README.
    * - 30
      - The two kit models give two varactor banks: the RF model with
        ``pre_layout=0`` drops the gate's outer fringe, so the locked

@@ -28,7 +28,7 @@ The drawn core has its own configuration, `signoff/core.toml`, with DRC (the kit
 
 ### CPU time
 
-`.ci/run` prints the CPU time of the whole run (user plus system time of every process it waits for) and each command bench's share, from the `cpu_s` figure that every bench prints (`tools/cpu_table.py`). The run at 4b0a38a took 27.6 CPU minutes against a budget of 100 (aim 60), and 8 minutes of wall time on 8 cores. A second whole run of the same circuit and benches at 4339eb5, with the same figures, took 32.2 CPU minutes, so the count moves by some 15 % from run to run with the machine. The table is the first run's:
+`.ci/run` prints the CPU time of the whole run (user plus system time of every process it waits for) and each command bench's share, from the `cpu_s` figure that every bench prints (`tools/cpu_table.py`). The run at 4b0a38a took 27.6 CPU minutes against a budget of 100 (aim 60), and 8 minutes of wall time on 8 cores. Two later whole runs of the same circuit and benches, at 4339eb5 and 8456a5a with the same figures, took 32.2 and 35.3 CPU minutes, so the count moves by some 25 % from run to run with the machine. The table is the first run's:
 
 | Bench | Runs | CPU minutes | Share |
 |---|---|---|---|
