@@ -130,8 +130,11 @@ f0 drifts by -2.11 MHz/K over -40 to 85 C and by +5.3 MHz/V over 1.08 to
 1.32 V, straight-line fits over five points each (``make temperature`` at
 commit 0b7fa75 and the CI run's ``supply`` bench). Over the temperature range
 the drift is 261 MHz, so the SoC must recalibrate V_tune with temperature.
-With vq held and V_tune set again, the bandwidth stays within 57.1 to
-69.0 MHz at tt, ss and ff (``doc/temperature.rst``).
+With vq held from the setting found at 27 C and V_tune set again, the
+bandwidth stays within 57.1 to 69.0 MHz at tt, ss and ff
+(``doc/temperature.rst``). A setting found near either end of the range
+spreads it further, so the SoC sets vq again as well once the die has moved
+far from the temperature of its calibration.
 
 .. image:: drift.png
 

@@ -128,9 +128,10 @@ after it.
        of two sinks) plus 2 (vq - Vref) / RD, with Vref made flat by
        weak-inversion diodes under an rppd (``doc/failures.rst``, Q drifted
        with temperature).
-     - ``make temperature`` at tt and 1.2 V on the extracted core: with vq
-       held and V_tune set again, 69.1, 60.6, 59.9, 62.5 and 66.7 MHz at
-       -40, 0, 27, 55 and 85 C, all stable. The supply row in CI.
+     - ``make temperature`` at tt, ss and ff and 1.2 V on the extracted
+       core, with vq held from the 27 C setting and V_tune set again:
+       stable at all five temperatures (``doc/temperature.rst``). The
+       supply row in CI.
    * - 12
      - A plain copy of ``iq`` over-corrects, because the loop holds the gm
        of its L = 2 um devices and the pair is L = 0.13 um.
@@ -277,9 +278,9 @@ after it.
      - Every extracted wiring resistor gets TC1 of 3.5e-3/K in the stage
        and core decks; the core's loss kept well under its budget.
      - ``tank_loss`` at each corner's temperature, and at -40, 27 and 85 C
-       at tt in ``make temperature`` (1.67, 1.58 and 1.58 mS per half); the
-       bandwidth with vq held stays within 59.6 to 67.0 MHz at tt, ss and ff
-       from -40 to 85 C.
+       at tt in ``make temperature``; the bandwidth with vq held from the
+       27 C setting over -40 to 85 C at tt, ss and ff
+       (``doc/temperature.rst``).
    * - 27
      - Neither planned source of the varactor offsets keeps DC current out
        of vtune.

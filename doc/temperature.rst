@@ -138,8 +138,11 @@ core, the kit's RF model on its merged varactor rows and their outer fringe.
      - 66.90 MHz
      - yes
 
-With vq held the bandwidth stays within 57.1 to 69.0 MHz at all three
-process corners, so the SoC only has to follow f0 with V_tune. With both
+With vq held from the setting found at 27 C, the bandwidth stays within
+57.1 to 69.0 MHz at all three process corners. A setting found near either
+end of the temperature range spreads the bandwidth further when the die moves
+to the other end, so the SoC must set vq again, not only V_tune, once the die
+has moved far from the temperature of its calibration. With both
 controls held f0 falls by about 2.1 MHz/K at tt (a straight line through the
 five points), because the varactors' threshold moves with temperature on the
 steep part of their C-V curve, and the band narrows when cold because the
